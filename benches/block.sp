@@ -1,0 +1,27 @@
+kulan-notch block bench: in-band gain without and with a -5 dBm blocker at f_LO-40 MHz, f_LO 0.9 GHz
+* Figure: gain_drop_db (python3 -m measure.block) = gain at f_LO+5 MHz alone less gain with the blocker.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* hand runs only: signoff replaces the models and sets vdd, temperature and corner itself
+.param vdd = 1.8
+.param flo = 0.9e9
+.include ../cells/kulan_notch.spice
+.include lna_bench.inc
+* -40 dBm signal (EMF peak 6.325 mV); blocker -5 dBm available: EMF peak sqrt(8 x 50 x 0.316 mW) = 0.3557 V
+.param vblk = 0
+VSIG src1 0 dc 0 sin(0 6.325m {flo+5e6})
+VBLK src src1 dc 0 sin(0 {vblk} {flo-40e6})
+.save v(src) v(port) i(vport) v(load) v(vsw) v(rfin) v(rfout)
++ v(xdut.bbl0) v(xdut.bbl1) v(xdut.bbl2) v(xdut.bbl3) v(xdut.bbr0) v(xdut.bbr1) v(xdut.bbr2) v(xdut.bbr3)
+.tran 5p 300n 100n 5p
+.control
+set num_threads=1
+run
+set wrfile = block_ref.dat
+.include lna_wrdata.inc
+alterparam vblk = 0.3557
+reset
+run
+set wrfile = block_blk.dat
+.include lna_wrdata.inc
+.endc
+.end

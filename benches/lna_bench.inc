@@ -1,0 +1,59 @@
+* The bench around kulan-notch, shared by every whole-LNA deck (tone, band, block, swc).
+* One value of each bias at every corner (no trim). Nodes: vdd, vss = 0, src (EMF of the 50 ohm source,
+* set by the deck), port, pin, rfin, rfout, load, lsh0..3.
+* The deck defines .param flo (LO frequency) before including this file.
+
+* ---- supplies and biases ----
+.param vswv = 0.35
+.param ibiasv = 100u
+VVDD  vdd 0 {vdd}
+VVSW  vsw 0 {vswv}
+VVBN  vbn 0 0
+VVBP  vbp 0 {vdd}
+IIB   vdd ibias {ibiasv}
+
+* ---- CLK2X: rail-to-rail square at 2 f_LO, 50 % duty at mid-swing, 50 ps edges, behind 100 ohm ----
+VCLK  clks 0 pulse(0 {vdd} 0 50p 50p {0.25/flo-50p} {0.5/flo})
+RCLK  clks clk2x 100
+
+* ---- input: 50 ohm source (RS), current probe, fixed matching network, pad ----
+* R_RFIN = 50 ohm: the network only blocks DC and tunes out the input capacitance; the in-band input
+* resistance comes from the Gm's feedback resistor. Inductor Q 30 at 0.9 GHz, capacitor Q 100.
+RS    src port 50
+VPORT port pin dc 0
+LM    pin lmr {lmatch}
+RLM   lmr 0 {2*3.14159265*0.9e9*lmatch/30}
+CB    pin cbr 100p
+RCB   cbr rfin {1/(2*3.14159265*0.9e9*100p*100)}
+CPADI rfin 0 0.3p
+.param lmatch = 20n
+
+* ---- output: pad, DC block, 50 ohm load (the next stage's input and the test port) ----
+CPADO rfout 0 0.2p
+CDC   rfout load 100p
+RLOAD load 0 50
+
+* ---- package inductors: 396 nH (40 MHz with the nominal 40 pF C_SH1), Q 20 at 40 MHz: R = 2 pi 40 MHz L / 20
+* = 4.976 ohm, fixed at every corner (the cap corners move the resonance) ----
+* The switched-C copy (swc bench) sets lpkg and rpkg to a short and keeps every capacitor.
+.param lpkg = 396n
+.param rpkg = 4.976
+LP0 lsh0 lp0 {lpkg}
+RP0 lp0 0 {rpkg}
+LP1 lsh1 lp1 {lpkg}
+RP1 lp1 0 {rpkg}
+LP2 lsh2 lp2 {lpkg}
+RP2 lp2 0 {rpkg}
+LP3 lsh3 lp3 {lpkg}
+RP3 lp3 0 {rpkg}
+
+* ---- the IP ----
+XDUT rfin rfout clk2x ibias vsw vbn vbp lsh0 lsh1 lsh2 lsh3 vdd 0 kulan_notch
+
+* ---- settled bias (DR6): RB times the baseband capacitance is microseconds, so the transient starts from
+* the operating point, with every baseband node guessed at VSW (0.35 V, the value of vswv) and LSHk at 0.
+* The operating point then holds each node at its true DC (the switches' own conduction and leakage).
+.nodeset v(rfin)=0.35 v(rfout)=0.35
++ v(xdut.bbl0)=0.35 v(xdut.bbl1)=0.35 v(xdut.bbl2)=0.35 v(xdut.bbl3)=0.35
++ v(xdut.bbr0)=0.35 v(xdut.bbr1)=0.35 v(xdut.bbr2)=0.35 v(xdut.bbr3)=0.35
++ v(lsh0)=0 v(lsh1)=0 v(lsh2)=0 v(lsh3)=0

@@ -1,0 +1,62 @@
+* loop: return ratio of the replica DC loop (lna_dcloop sub-blocks, lna_gm on VGP), broken at the OTA input
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/lna_gm.spice
+.include ../cells/lna_dcloop.spice
+* for hand runs (signoff sets vdd, models, temperature and corner)
+.param vdd=1.8
+
+VDDL vddl 0 {vdd}
+VBP  vbp  0 {vdd}
+VBN  vbn  0 0
+VSW  vsw  0 0.35
+* IBIAS = 200 uA, ideal
+IB   vddl ibias 200u
+
+* the loop, with the break between the replica output (REP, the return) and the OTA's input (X, injected):
+* LBRK closes the loop at DC, CINJ injects the AC test at X
+XB ibias vgn vpb vbn vbp vddl 0 lna_dcloop_bias
+XA x vsw vgp vpb vbn vbp vddl 0 lna_dcloop_ota
+XR vgn vgp rep vsw vbn vbp vddl 0 lna_dcloop_rep
+LBRK rep x 1e6
+CINJ x inj 1
+VINJ inj 0 dc 0 ac 1
+
+* the main Gm on VGN/VGP, in its LNA surroundings (RB to VSW, 50 ohm source and load behind DC blocks,
+* pad and the four SW_R drains on RFOUT)
+XG rfin rfout vgn vgp vbn vbp vddl 0 lna_gm
+RB  rfin vsw 10k
+CSB rfin rs 100p
+RS  rs 0 50
+CPAD rfout 0 0.2p
+CBLK rfout lo 100p
+RL   lo 0 50
+XS0 rfout 0 bb0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
+XS1 rfout 0 bb1 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
+XS2 rfout 0 bb2 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
+XS3 rfout 0 bb3 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
+VBB0 bb0 0 0.35
+VBB1 bb1 0 0.35
+VBB2 bb2 0 0.35
+VBB3 bb3 0 0.35
+
+.save v(rep) v(x)
+.control
+set num_threads=1
+ac dec 20 1 1e9
+* return ratio RR = -v(return)/v(injected): positive and large at low frequency
+let rr = -v(rep)/v(x)
+let re = real(rr)
+let im = imag(rr)
+set wr_vecnames
+set wr_singlescale
+wrdata loop.dat re im
+* own check (measure.loop gives the judged pm_deg): phase margin at |RR| = 1
+let rrdb = db(rr)
+let rrph = 180/pi*cph(rr)
+meas ac ugf_chk when rrdb=0 fall=1
+meas ac ph_chk find rrph when rrdb=0 fall=1
+let pm_chk_deg = 180 + ph_chk
+let dcgain_chk_db = rrdb[0]
+print pm_chk_deg dcgain_chk_db
+.endc
+.end

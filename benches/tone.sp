@@ -1,0 +1,23 @@
+kulan-notch tone bench: whole LNA, f_LO 0.9 GHz, -40 dBm tones at f_LO+5 MHz and f_LO-40 MHz
+* Figures (python3 -m measure.tone): gain_db, rej_db, s11_db, dc_out_mv, drift_mv.
+* 300 ns from the settled bias: 100 ns of settling, then the 200 ns window of the coherent FFT (5 MHz bins).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* hand runs only: signoff replaces the models and sets vdd, temperature and corner itself
+.param vdd = 1.8
+.include ../cells/kulan_notch.spice
+.param flo = 0.9e9
+.include lna_bench.inc
+* -40 dBm available from 50 ohm: EMF peak = sqrt(8 x 50 ohm x 0.1 uW) = 6.325 mV, one source per tone
+.param vtone = 6.325m
+VSIG src1 0 dc 0 sin(0 {vtone} {flo+5e6})
+VREJ src src1 dc 0 sin(0 {vtone} {flo-40e6})
+.save v(src) v(port) i(vport) v(load) v(vsw) v(rfin) v(rfout)
++ v(xdut.bbl0) v(xdut.bbl1) v(xdut.bbl2) v(xdut.bbl3) v(xdut.bbr0) v(xdut.bbr1) v(xdut.bbr2) v(xdut.bbr3)
+.tran 5p 300n 100n 5p
+.control
+set num_threads=1
+run
+set wrfile = tone.dat
+.include lna_wrdata.inc
+.endc
+.end
