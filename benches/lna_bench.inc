@@ -5,7 +5,7 @@
 
 * ---- supplies and biases ----
 .param vswv = 0.35
-.param ibiasv = 100u
+.param ibiasv = 200u
 VVDD  vdd 0 {vdd}
 VVSW  vsw 0 {vswv}
 VVBN  vbn 0 0
@@ -26,7 +26,7 @@ RLM   lmr 0 {2*3.14159265*0.9e9*lmatch/30}
 CB    pin cbr 100p
 RCB   cbr rfin {1/(2*3.14159265*0.9e9*100p*100)}
 CPADI rfin 0 0.3p
-.param lmatch = 20n
+.param lmatch = 10n
 
 * ---- output: pad, DC block, 50 ohm load (the next stage's input and the test port) ----
 CPADO rfout 0 0.2p
@@ -51,9 +51,10 @@ RP3 lp3 0 {rpkg}
 XDUT rfin rfout clk2x ibias vsw vbn vbp lsh0 lsh1 lsh2 lsh3 vdd 0 kulan_notch
 
 * ---- settled bias (DR6): RB times the baseband capacitance is microseconds, so the transient starts from
-* the operating point, with every baseband node guessed at VSW (0.35 V, the value of vswv) and LSHk at 0.
-* The operating point then holds each node at its true DC (the switches' own conduction and leakage).
+* the operating point with every baseband node at VSW (0.35 V, the value of vswv) and LSHk at 0 (.ic: a
+* .nodeset alone let the operating point put the baseband nodes of the off switches at 0.12 V, and the
+* first 200 ns went into recharging them), RFIN and RFOUT guessed at VSW and solved.
 .nodeset v(rfin)=0.35 v(rfout)=0.35
-+ v(xdut.bbl0)=0.35 v(xdut.bbl1)=0.35 v(xdut.bbl2)=0.35 v(xdut.bbl3)=0.35
+.ic v(xdut.bbl0)=0.35 v(xdut.bbl1)=0.35 v(xdut.bbl2)=0.35 v(xdut.bbl3)=0.35
 + v(xdut.bbr0)=0.35 v(xdut.bbr1)=0.35 v(xdut.bbr2)=0.35 v(xdut.bbr3)=0.35
 + v(lsh0)=0 v(lsh1)=0 v(lsh2)=0 v(lsh3)=0

@@ -9,7 +9,7 @@ def main(argv=None):
     def body(argv):
         args = cli.parser("measure.band", __doc__, window=True).parse_args(argv)
         t0, tw = cli.window(args)
-        figures = tone.analyse(cli.folder(args) / "band.dat", cli.flo(args), t0, tw, rej=False)
+        figures = tone.analyse(cli.settled_folder(args) / "band.dat", cli.flo(args), t0, tw, rej=False)
         cli.emit(figures)
         tone.check_drift(figures)
         return 0

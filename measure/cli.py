@@ -48,6 +48,22 @@ def folder(args):
     return path
 
 
+OP_FALLBACK = "Transient op started"   # ngspice's words when the DC operating point failed
+
+
+def settled_folder(args):
+    """The data folder of a whole-LNA run, after checking ngspice's log there (run.log): a run whose
+    operating point fell back to a transient one started from an unsettled bias, so it fails (DR6),
+    and so does a folder with no log to check."""
+    path = folder(args)
+    log = path / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"no ngspice log {log} to check the operating point")
+    if OP_FALLBACK in log.read_text(errors="replace"):
+        raise MeasureError("the operating point fell back to a transient one: the bias is not settled (DR6)")
+    return path
+
+
 def flo(args, default=None):
     """The LO frequency in Hz: --flo, else $SIGNOFF_FLO, else `default`; positive and finite."""
     text = args.flo if args.flo is not None else os.environ.get("SIGNOFF_FLO")

@@ -13,7 +13,7 @@ def main(argv=None):
     def body(argv):
         args = cli.parser("measure.swc", __doc__, flo_default=0.9e9, window=True).parse_args(argv)
         t0, tw = cli.window(args)
-        folder, flo = cli.folder(args), cli.flo(args, 0.9e9)
+        folder, flo = cli.settled_folder(args), cli.flo(args, 0.9e9)
         lc = tone.analyse(folder / "swc_lc.dat", flo, t0, tw)
         sc = tone.analyse(folder / "swc_sc.dat", flo, t0, tw)
         figures = {"rej_lc_db": lc["rej_db"], "rej_sc_db": sc["rej_db"],

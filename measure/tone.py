@@ -88,7 +88,7 @@ def main(argv=None):
                        help="sig: a single-tone record (no rej_db)")
         args = p.parse_args(argv)
         t0, tw = cli.window(args)
-        figures = analyse(cli.folder(args) / "tone.dat", cli.flo(args, 0.9e9), t0, tw,
+        figures = analyse(cli.settled_folder(args) / "tone.dat", cli.flo(args, 0.9e9), t0, tw,
                           rej=args.tones == "sig,rej")
         cli.emit(figures)
         check_drift(figures)

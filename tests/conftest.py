@@ -9,12 +9,16 @@ import pytest  # noqa: E402
 
 
 def write_dat(path, columns):
-    """Write {name: array} as an ngspice wrdata file (header of names, rows of %.8e numbers)."""
+    """Write {name: array} as an ngspice wrdata file (header of names, rows of %.8e numbers), and a clean
+    ngspice log (run.log, no fallback of the operating point) beside it unless one is there."""
     names = list(columns)
     data = np.column_stack([np.atleast_1d(np.asarray(columns[n], dtype=float)) for n in names])
     with open(path, "w") as f:
         f.write(" ".join(f"{n:<15}" for n in names) + "\n")
         np.savetxt(f, data, fmt="% .8e")
+    log = path.parent / "run.log"          # the whole-LNA CLIs read ngspice's log beside the data
+    if not log.exists():
+        log.write_text("Initial Transient Solution\n")
     return path
 
 

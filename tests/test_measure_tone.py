@@ -153,7 +153,18 @@ def test_swc_advantage_both_orders(tmp_path, measure, lc, sc):
 
 
 def test_cli_exit_code_and_one_line_reason(tmp_path):
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")   # a clean log, no tone.dat
     run = subprocess.run([sys.executable, "-m", "measure.tone", "--dir", str(tmp_path)],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0 and run.stdout == "" and len(run.stderr.strip().splitlines()) == 1
     assert "tone.dat" in run.stderr
+
+
+def test_operating_point_fallback_or_no_log_fails(tmp_path, measure):
+    write_dat(tmp_path / "tone.dat", record(g_sig=2.0))
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    code, fig, err = measure("tone", "--dir", tmp_path)
+    assert code == 1 and fig == {} and "transient" in err
+    (tmp_path / "run.log").unlink()
+    code, fig, err = measure("tone", "--dir", tmp_path)
+    assert code == 1 and fig == {} and "run.log" in err
