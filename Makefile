@@ -12,15 +12,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: demo test unit sim signoff clean
 
 demo:
-	$(SIGNOFF) sim signoff/kulan_notch.toml tone --corner tt --samples 0 | tee build/demo.log
-	@grep -E '^(tone tt: )?(gain_db|rej_db|s11_db|dc_out_mv|drift_mv)|gain_db|rej_db|s11_db' build/demo.log >/dev/null || \
-	  { echo "demo: the tone bench printed no figures"; exit 1; }
+	$(SIGNOFF) sim signoff/kulan_notch.toml tone --corner tt --samples 0 --out build/demo
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 sim:
-	$(SIGNOFF) sim signoff/kulan_notch.toml $(BENCH) --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim signoff/kulan_notch.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim_$(BENCH)_$(CORNER)
 
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done

@@ -1,5 +1,5 @@
 * kulan_notch: receive LNA for FDD-LTE low bands (0.7-1.0 GHz), gain-boosted 4-path switched-LC N-path.
-* The top level: the five blocks, the switch-bias resistor RB and the estimated wire loads between blocks.
+* The top level: the five blocks and the switch-bias resistor RB.
 *
 *  RFIN  --+-- lna_gm (inverter Gm, R_F match) --+-- RFOUT
 *          +-- SW_L k -- BBLk --C_SH1k-- LSHk (package L to VSS, in the bench)
@@ -18,9 +18,6 @@ XBB    BBL0 BBL1 BBL2 BBL3 BBR0 BBR1 BBR2 BBR3 LSH0 LSH1 LSH2 LSH3 VSS lna_bbnet
 * RB: holds RFIN (and through the switches every baseband node) at VSW; 10 kohm so that it loads the
 * 50 ohm input by < 0.1 dB; res_high_po, w = 1 um, 31 squares (~320 ohm/sq).
 XRB    VSW RFIN VSS sky130_fd_pr__res_high_po w=1 l=31
-* estimated wire loads (plain capacitors; removed once the core is drawn and extracted):
-CWRFIN  RFIN  VSS 100f
-CWRFOUT RFOUT VSS 100f
-CWVGN   VGN   VSS 20f
-CWVGP   VGP   VSS 20f
+* The estimated wire loads sit in the leaves that own the long nets: RFIN, RFOUT and the LO and gate lines in
+* lna_core, the baseband nodes in lna_bbnet, VGN and VGP in lna_dcloop.
 .ends kulan_notch

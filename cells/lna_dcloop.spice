@@ -61,4 +61,7 @@ XRL REP VSW VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XB IBIAS VGN VPB VBN VBP VDD VSS lna_dcloop_bias
 XA REP VSW VGP VPB VBN VBP VDD VSS lna_dcloop_ota
 XR VGN VGP REP VSW VBN VBP VDD VSS lna_dcloop_rep
+* estimated wire loads (plain capacitors): VGN and VGP run to lna_gm's bias resistors, about 100 um each
+CWVGN VGN VSS 20f
+CWVGP VGP VSS 20f
 .ends lna_dcloop

@@ -1,0 +1,65 @@
+lo bench: LO generator, last buffers and switches on the baseband network, start-up from each divider state
+* lna_logen + lna_core + lna_bbnet; RFIN/RFOUT held at VSW = 0.35 V through 50 ohm, no RF.
+* Supply ramps 0 -> {vdd} in 1 ns from t = 0; CLK2X (2 f_LO, 50 % duty, 50 ps edges) from a 100 ohm source.
+* DR9: the divider comes up in the state that the first clock edges on the supply ramp leave it in, so the
+* cases start the clock 0, 1/4, 1/2 and 3/4 of an LO period (0 to 1.5 input periods) after t = 0 (s0..s3:
+* both divider phases against the clock, each from a rising and a falling first edge) and 5 ns after the
+* supply (late: the divider sits in its static power-up state first). Each case writes lo_<case>.dat with the
+* columns time vdd gl0 gl1 gl2 gl3 gr0 gr1 gr2 gr3, read by 'python3 -m measure.lo'.
+* Prints power_lo_mw (average supply power over the last 10 ns of case s0).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.param flo=1e9
+.param tclk0=0
+.param tdfrac=0
+.include ../cells/lna_logen.spice
+.include ../cells/lna_core.spice
+.include ../cells/lna_bbnet.spice
+
+VVDD vdd 0 PWL(0 0 1n {vdd})
+VCK ck_src 0 PULSE(0 {vdd} {tclk0+tdfrac/(2*flo)} 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)})
+RCK ck_src clk2x 100
+.include lo_dut.inc
+
+.save v(vdd) i(vvdd) v(xcore.gl0) v(xcore.gl1) v(xcore.gl2) v(xcore.gl3)
++ v(xcore.gr0) v(xcore.gr1) v(xcore.gr2) v(xcore.gr3)
+
+
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+* case s0: clock from t = 0; also gives the LO power
+tran 1p 40n 0 2p
+set wrfile = lo_s0.dat
+.include lo_wrdata.inc
+meas tran vdd_avg avg v(vdd) from=30n to=40n
+meas tran idd_avg avg i(vvdd) from=30n to=40n
+let power_lo_mw = -1000*vdd_avg*idd_avg
+print power_lo_mw
+* cases s1..s3: clock start delayed by 1, 2, 3 input periods' halves (quarter LO periods)
+alterparam tdfrac=0.5
+reset
+tran 1p 40n 0 2p
+set wrfile = lo_s1.dat
+.include lo_wrdata.inc
+alterparam tdfrac=1
+reset
+tran 1p 40n 0 2p
+set wrfile = lo_s2.dat
+.include lo_wrdata.inc
+alterparam tdfrac=1.5
+reset
+tran 1p 40n 0 2p
+set wrfile = lo_s3.dat
+.include lo_wrdata.inc
+* case late: clock 5 ns after the supply starts
+alterparam tdfrac=0
+alterparam tclk0=5n
+reset
+tran 1p 40n 0 2p
+set wrfile = lo_late.dat
+.include lo_wrdata.inc
+.endc
+.end

@@ -18,3 +18,28 @@ switches, under the 24 dB design target. Cause: with the package inductor in ser
 series with C_SH2) holds each BBLk at the RF offsets away from 40 MHz, and the 4-path sum of the baseband
 impedance at f - m f_LO adds a capacitive term (second plan review, case 1). Fix: C_P = 20 pF from each BBLk to
 VSS in lna_bbnet (counted in the passband budget): Z_RF,i = 4.2-j2.1 ohm, rejection 26.3 dB at nominal values.
+
+## 3. In-band gain 4.7 dB on the first whole-LNA run (schematic, tone bench, tt)
+Seen: gain 4.70 dB against the 5 dB row, with the Gm stage's voltage gain only 1.9. Cause: the bench fed
+IBIAS = 100 uA while lna_dcloop was designed for 200 uA, so the Gm ran at about half its current. Fix: the
+bench's IBIAS is 200 uA (one value at every corner): gain 6.96 dB in the same run otherwise.
+
+## 4. Bias drifting 20 mV across the window (schematic, tone bench, tt)
+Seen: drift_mv 20 mV (DR6 bound 5 mV) once the Gm ran at its full current. A 1.5 us run showed RFOUT at
+0.27-0.62 V during the first 60 ns and the baseband nodes starting at 0.12-0.14 V. Cause: with `.nodeset`
+only, the operating point (LO static, three of four switches off) put each off switch's baseband node where
+its leakage left it, 0.12 V; when the LO started, the switches shared that charge with RFIN, the Gm amplified
+the step and the AC-coupled gates took 200 ns to recover. Fix: `.ic` at VSW on every baseband node and 0 V on
+LSHk (RFIN and RFOUT still solved, from a `.nodeset`): drift 0.95 mV. What remains is a slow creep of about
+1 mV per 100 ns (RB times the baseband capacitance), within the bound.
+
+## 5. Rejection margin at the slow corner (schematic, tone bench)
+Seen: with R_F = 270 ohm, C_P = 20 pF and C_SH2 = 80 pF, rejection was 21.5 dB at tt: 13.8 dB from the input
+side (|V_RFIN/EMF| 0.47 in band, 0.096 at f_LO-40 MHz) and 7.7 dB from the output side (Gm stage gain 2.7 in
+band, 1.1 at f_LO-40 MHz). The output side is small because the in-band load is only about 25 ohm (50 ohm
+against the Gm's ~100 ohm output resistance). Single changes at tt: C_P 40 pF +0.7 dB, C_SH2 100 pF +0.7 dB,
+R_F 550 ohm +0.4 dB, SW_L 600 um +1.0 dB, SW_R 400 um +0.5 dB. Taken: C_P 40 pF, C_SH2 100 pF, R_F 550 ohm
+(23.1 dB at tt). With SW_L 500 um as well, ss_hot gave 19.3 dB (23.9 dB at tt): the input side loses 3.3 dB
+there (R_SW and slower LO edges at 1.71 V) and the output side 1.3 dB. Moving the notch impedance down
+(C_SH1 60 pF with 264 nH, or 80 pF with 198 nH) gained only 0.3-0.4 dB at ss_hot and made the bias drift
+exceed 5 mV there. Open for the corners issue.
