@@ -43,3 +43,43 @@ R_F 550 ohm +0.4 dB, SW_L 600 um +1.0 dB, SW_R 400 um +0.5 dB. Taken: C_P 40 pF,
 there (R_SW and slower LO edges at 1.71 V) and the output side 1.3 dB. Moving the notch impedance down
 (C_SH1 60 pF with 264 nH, or 80 pF with 198 nH) gained only 0.3-0.4 dB at ss_hot and made the bias drift
 exceed 5 mV there. Open for the corners issue.
+
+## Gm and replica loop (lna_gm, lna_dcloop; gm, loop and startup benches, schematic)
+6. Gm current 3.9-7.5 mA over the corners with the NMOS at L = 0.15 um (gm 92 mS at ff_cold). Cause: DIBL; the
+   IBIAS diode runs at Vds ~ 0.8 V against the Gm's 0.35 V. Fix: NMOS L = 0.2 um, 400 um: 6.2-6.7 mA.
+7. RFOUT 31-37 mV above VSW at ff_cold. Cause: an OTA gain of about 12 (input pair at L = 0.18 um) and a
+   systematic imbalance between VGP and the mirror node. Fix: input pair L = 0.25 um (+9.9 mV now).
+8. Start-up 14.4 us at ss_cold with 20 kohm gate-bias resistors. Cause: R_F ties IN to OUT, so the coupling
+   caps' RC is multiplied by about (1 + gm Rout). Fix: 5 kohm (5.5 us at ss_cold).
+9. RFOUT offset sigma 28 mV (one of 8 samples at 85 mV) with a 1/40 replica. Cause: the replica's current
+   mismatch times the main pair's output resistance. Fix: a 1/10 replica (sigma 4.2 mV in the whole-LNA tone
+   mismatch run, 8 samples at tt).
+10. Gm current sigma 6.6 % with a 5 um IBIAS diode. Fix: a 10 um diode at IBIAS = 200 uA (sigma 4.6 %).
+11. `wrdata` after an `op` adds the plot's scale as a column. Fix: startup_op.dat is written with `echo`.
+
+## LO generator and core (lna_logen, lna_core; lo and lo_stop benches, schematic)
+12. The divider divided by 3 with minimum TSPC latches and L = 1 um keepers: the P-latch could not flip
+    before the clock closed. Fix: 2-4x latch devices, L = 2 um keepers.
+13. Divider data landed 140-350 ps after the clock edge against a 250 ps window. Fix: the divider clock two
+    stages ahead of CLK, and I/Ib at equal depth.
+14. Duty swung from 28 % to 17.5 % while tuning the taper: the wrong devices were weakened (a pulse's
+    leading edge is the first taper pfet, the second taper nfet and the buffer pfet). Fix: strength set per
+    edge.
+15. A splitter of two inverters against a transmission gate and one inverter reached 0.03 % and 1 ps at tt
+    but 1.5 % and 5 ps at ss_cold (the gate's mid-rail conductance and the unpaired inverter move with
+    temperature). A pseudo-differential splitter was worse (2-3.8 %). Replaced by an AC-coupled receiver with
+    a replica-biased trip point and an inverter splitter balanced between CLK and CLKB; ss_cold is still
+    1.68 % and 5.1 ps (lo bench under signoff), so the systematic budget is open (signoff/pending).
+16. A DC-coupled receiver turns its trip-point error into duty error on the 50 ps input edges. Fix: AC
+    coupling with replica bias; a ~15 mV offset (280 kohm to VSS) so that a stopped clock resolves to a rail.
+17. ngspice stopped at ff_cold: the kit's ff nfet bin for W 5-7 um at L = 0.15 um has a negative u0 at
+    -40 C. Fix: no nfet of 5-7 um per device at L = 0.15 um in these cells.
+18. The stopped-clock bench's `.meas ... param=` chain failed on its second evaluation under signoff
+    ("insertnumber: fails"), voiding the run. Fix: its figures are control-language measures.
+
+## Measurement code (measure/)
+19. The drift fit read RF as drift: a 0.2 V tone at f_LO-40 MHz read 4.2 mV. Cause: a moving average
+    sampled on a dense grid leaves RF near the LO. Fix: one value per LO period; the tone now reads 0.0003 mV
+    and a true 6 mV ramp 6.000 mV.
+20. ngspice's first point after `tstart` is a few fs late, which failed the window check. Fix: a tolerance
+    of 1e-4 of the window.
