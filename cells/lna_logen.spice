@@ -20,7 +20,8 @@
 * Sizes: widths in um, L = 0.15 um unless noted; W/nf <= 4 um. Junctions estimated as in the project rule:
 *   ad = as = (nf/2+1)*wf*0.29, pd = ps = (nf/2+1)*(2*wf+0.58), wf = W/nf (integer nf/2).
 * Clock-path inverters use Wp/Wn = 2.5; the splitter balance moves with it in opposite ways at ss_cold and
-* ff_cold, and 2.5 was the best of 2.0-3.0 (ss_cold stays the worst corner: 1.1 % spread, 3.7 ps skew).
+* ff_cold, and 2.5 was the best of 2.0-3.0; ss_cold stays the worst corner (lo bench under signoff, no
+* mismatch: 1.68 % spread and 5.1 ps skew against the 0.5 % and 2.5 ps budgets; open in signoff/pending).
 * No nfet has a total width of 5-7 um at L = 0.15 um: that bin of the kit's ff model has a negative
 * mobility at -40 C and stops ngspice (ff_cold).
 .subckt lna_logen CLK2X LO0 LO1 LO2 LO3 VDD VSS
