@@ -80,7 +80,7 @@ mismatch samples (1.22 % against 1 %). Both are open in `signoff/pending` with t
 and mismatch are the next piece of work. NF, the model's agreement and the stretch OOB IIP3 wait for the model.
 
 Run time (DR10, budget: simulation within 25 minutes on 8 cores): one whole-LNA transient (the tone bench at
-tt, 300 ns) takes 1 min 44 s on one thread; the whole `signoff run` took 14 min 7 s of wall time on 8 cores
+tt, 300 ns, `make demo`) takes 1 min 59 s of wall time on one thread; the whole `signoff run` took 14 min 7 s of wall time on 8 cores
 (100 min of CPU). `.ci/run` prints its own wall time as its last line.
 
 ## Commands
