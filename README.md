@@ -81,7 +81,9 @@ and mismatch are the next piece of work. NF, the model's agreement and the stret
 
 Run time (DR10, budget: simulation within 25 minutes on 8 cores): one whole-LNA transient (the tone bench at
 tt, 300 ns, `make demo`) takes 1 min 59 s of wall time on one thread; the whole `signoff run` took 14 min 7 s of wall time on 8 cores
-(100 min of CPU). `.ci/run` prints its own wall time as its last line.
+(100 min of CPU), and `.ci/run` on a clean clone with an empty HOME took 907 s (15 min 7 s; 104 min of CPU)
+on this 8-core machine, the time that it prints as its last line. On a 2-core machine expect about four
+times as long.
 
 ## Commands
 

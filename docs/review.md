@@ -15,7 +15,7 @@ of `signoff/kulan_notch.toml` (schematic netlists); the figures are in the READM
 | DR7 | main Gm output DC in no loop | 1/10 replica (own instances) | dc_out_mv printed by `tone` at every corner and in the 8-sample mismatch run (project rows dc_out, dc_out_mismatch) | met: -1.0 to +4.2 mV over corners, -4.7 to +6.7 mV over 8 samples |
 | DR8 | a stopped clock leaves a crowbar | static (keeper) outputs after the TSPC divider | `lo_stop` bench at ss_hot (project rows clock_stop_rails, clock_stop_rails_low, clock_stop_current, clock_stop_current_low, clock_restart) | met: gates within 0.0014 mV of a rail, 0.20 mA held, restart 2.7 ns. Path 3's gates rest high during a hold (its switches on), which the finding allows |
 | DR9 | start-up shown from one state only | lo_start is the worst over starts from each divider state and with a late clock | `lo` bench (cases s0-s3 and late, written as lo_*.dat; `measure.lo` takes the worst; tests in `tests/test_measure_lo.py`) | met: lo_start 5.9-7.5 ns |
-| DR10 | CI time | lo runs the LO generator, core and baseband network alone for 40 ns; faults aim at short benches | the whole `signoff run`'s time, written in the README (14 min 7 s on 8 cores) | run; faults open (not built) |
+| DR10 | CI time | lo runs the LO generator, core and baseband network alone for 40 ns; faults aim at short benches | `.ci/run`'s wall time, written in the README (907 s on 8 cores; the `signoff run` in it 880 s of spec) | run; faults open (not built) |
 | DR11 | model leaves out the coupling that sets in-band gain | baseband network as a two-port carrying the Gm gain | model bench's agreement figure | open: waits for the model |
 | R2-1 | with the inductor in series, only C_S holds BBLk at RF offsets | C_P = 20 pF from each BBLk to VSS (lna_bbnet) | behavioural study (design-notes 2: 21.9 -> 26.3 dB at nominal values); `tone` bench at every corner | fixed; the model's harmonic terms wait for the model |
 | R2-2 | duty and skew probed on four gates of eight | `lo` bench records all eight gates; duty spread of the worse bank, skew of all eight edges about one common mean, start on both banks | `tests/test_measure_lo.py` (an output-bank gate 15 ps late: spread 1.5 %, skew 13.1 ps) | fixed |
