@@ -9,8 +9,8 @@ kulan-notch band bench: whole LNA at f_LO = 0.7 and 1.0 GHz, -40 dBm tone at f_L
 .include lna_bench.inc
 * -40 dBm available from 50 ohm: EMF peak 6.325 mV
 VSIG src 0 dc 0 sin(0 6.325m {flo+5e6})
-.save v(src) v(port) i(vport) v(load) v(vsw) v(rfin) v(rfout) i(vvdd) v(vdd)
-+ v(xdut.bbl0) v(xdut.bbl1) v(xdut.bbl2) v(xdut.bbl3) v(xdut.bbr0) v(xdut.bbr1) v(xdut.bbr2) v(xdut.bbr3)
+* the supply, for power_mw (the record itself is saved by lna_bench.inc)
+.save i(vvdd) v(vdd)
 .tran 5p 300n 100n 5p
 .control
 set num_threads=1

@@ -10,8 +10,6 @@ kulan-notch block bench: in-band gain without and with a -5 dBm blocker at f_LO-
 .param vblk = 0
 VSIG src1 0 dc 0 sin(0 6.325m {flo+5e6})
 VBLK src src1 dc 0 sin(0 {vblk} {flo-40e6})
-.save v(src) v(port) i(vport) v(load) v(vsw) v(rfin) v(rfout)
-+ v(xdut.bbl0) v(xdut.bbl1) v(xdut.bbl2) v(xdut.bbl3) v(xdut.bbr0) v(xdut.bbr1) v(xdut.bbr2) v(xdut.bbr3)
 .tran 5p 300n 100n 5p
 .control
 set num_threads=1

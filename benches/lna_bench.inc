@@ -53,10 +53,14 @@ RP3 lp3 0 {rpkg}
 XDUT rfin rfout clk2x ibias vsw vbn vbp lsh0 lsh1 lsh2 lsh3 vdd 0 kulan_notch
 
 * ---- settled bias (DR6): RB times the baseband capacitance is microseconds, so the transient starts from
-* the operating point with every baseband node at VSW (0.35 V, the value of vswv) and LSHk at 0 (.ic: a
-* .nodeset alone let the operating point put the baseband nodes of the off switches at 0.12 V, and the
-* first 200 ns went into recharging them), RFIN and RFOUT guessed at VSW and solved.
-.nodeset v(rfin)=0.35 v(rfout)=0.35
-.ic v(xdut.bbl0)=0.35 v(xdut.bbl1)=0.35 v(xdut.bbl2)=0.35 v(xdut.bbl3)=0.35
-+ v(xdut.bbr0)=0.35 v(xdut.bbr1)=0.35 v(xdut.bbr2)=0.35 v(xdut.bbr3)=0.35
+* the operating point with every baseband node at VSW and LSHk at 0 (.ic: a .nodeset alone let the operating
+* point put the baseband nodes of the off switches at 0.12 V, and the first 200 ns went into recharging
+* them), RFIN and RFOUT guessed at VSW and solved.
+.nodeset v(rfin)={vswv} v(rfout)={vswv}
+.ic v(xdut.bbl0)={vswv} v(xdut.bbl1)={vswv} v(xdut.bbl2)={vswv} v(xdut.bbl3)={vswv}
++ v(xdut.bbr0)={vswv} v(xdut.bbr1)={vswv} v(xdut.bbr2)={vswv} v(xdut.bbr3)={vswv}
 + v(lsh0)=0 v(lsh1)=0 v(lsh2)=0 v(lsh3)=0
+
+* ---- the vectors that lna_wrdata.inc writes (a deck may .save more)
+.save v(src) v(port) i(vport) v(load) v(vsw) v(rfin) v(rfout)
++ v(xdut.bbl0) v(xdut.bbl1) v(xdut.bbl2) v(xdut.bbl3) v(xdut.bbr0) v(xdut.bbr1) v(xdut.bbr2) v(xdut.bbr3)

@@ -50,13 +50,5 @@ let im = imag(rr)
 set wr_vecnames
 set wr_singlescale
 wrdata loop.dat re im
-* own check (measure.loop gives the judged pm_deg): phase margin at |RR| = 1
-let rrdb = db(rr)
-let rrph = 180/pi*cph(rr)
-meas ac ugf_chk when rrdb=0 fall=1
-meas ac ph_chk find rrph when rrdb=0 fall=1
-let pm_chk_deg = 180 + ph_chk
-let dcgain_chk_db = rrdb[0]
-print pm_chk_deg dcgain_chk_db
 .endc
 .end

@@ -11,8 +11,6 @@ kulan-notch tone bench: whole LNA, f_LO 0.9 GHz, -40 dBm tones at f_LO+5 MHz and
 .param vtone = 6.325m
 VSIG src1 0 dc 0 sin(0 {vtone} {flo+5e6})
 VREJ src src1 dc 0 sin(0 {vtone} {flo-40e6})
-.save v(src) v(port) i(vport) v(load) v(vsw) v(rfin) v(rfout)
-+ v(xdut.bbl0) v(xdut.bbl1) v(xdut.bbl2) v(xdut.bbl3) v(xdut.bbr0) v(xdut.bbr1) v(xdut.bbr2) v(xdut.bbr3)
 .tran 5p 300n 100n 5p
 .control
 set num_threads=1

@@ -52,8 +52,8 @@ XRGP VGP GPR VSS sky130_fd_pr__res_high_po w=1 l=15
 * RFOUT offset had sigma 28 mV (8 samples at tt, one at 85 mV) against the 100 mV bound (DR7).
 XMNR REP GNR VSS VBN sky130_fd_pr__nfet_01v8 w=40 l=0.2 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
 XMPR REP GPR VDD VBP sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=10.15 as=10.15 pd=74.06 ps=74.06
-* DC load like the main output's: RFOUT sees R_F + RB (~10.3 kohm) to VSW at DC, so the replica sees
-* 10 x 10.3 kohm = ~100 kohm to VSW (w=0.35, l=100).
+* DC load like the main output's: RFOUT sees R_F + RB (~10.6 kohm) to VSW at DC, so the replica sees
+* about 10 x 10.6 kohm; 100 kohm (w=0.35, l=100) is within 6 % of it, a few uA of a 0.65 mA replica.
 XRL REP VSW VSS sky130_fd_pr__res_high_po w=0.35 l=100
 .ends lna_dcloop_rep
 

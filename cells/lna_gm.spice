@@ -27,8 +27,8 @@ XCP IN GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 XRN VGN GN VSS sky130_fd_pr__res_high_po w=1 l=15
 XRP VGP GP VSS sky130_fd_pr__res_high_po w=1 l=15
 * R_F: input-match feedback, ~550 ohm (w=4 so the head stays small; l=4.2). Behavioural study: without it
-* Z_in is 31-j64 ohm (S11 -3.8 dB). On the whole LNA at tt (schematic, tone bench): 270 ohm gave S11 -16.6 dB
-* and 7.3 dB gain, 400 ohm 8.1 dB, 550 ohm 8.7 dB gain and S11 -15.3 dB, and the larger R_F also adds about
-* 0.4 dB of rejection (less feed-forward of the TX tone from RFIN to RFOUT).
+* Z_in is 31-j64 ohm (S11 -3.8 dB). Whole LNA at tt (schematic, tone bench, scratch runs): 270 ohm gave 7.3 dB
+* of gain and S11 -16.9 dB (a run whose bias still drifted), 400 ohm 8.15 dB and -16.6 dB, 550 ohm 8.7 dB and
+* -15.3 dB; 550 ohm also adds 0.4 dB of rejection over 400 ohm (less feed-forward of the TX tone to RFOUT).
 XRF OUT IN VSS sky130_fd_pr__res_high_po w=4 l=4.2
 .ends lna_gm
