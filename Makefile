@@ -3,27 +3,78 @@
 #   make test                      unit tests of measure/, then signoff run on every configuration in signoff/
 #   make sim BENCH=lo CORNER=tt    one bench at one corner while designing (no mismatch samples)
 #   make signoff                   signoff run on every configuration in signoff/
+#   make layout                    the drawn core, build/layout/lna_core.gds (klayout.db)
+#   make layout-pex                its extraction with each device's fingers merged, for the whole-LNA benches
+#   make layout-png                its plot, doc/layout_lna_core.png
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BENCH   ?= tone
 CORNER  ?= tt
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo test unit sim signoff clean
+.PHONY: demo test unit sim signoff layout layout-pex layout-png clean
 
-demo:
+demo: layout-pex
+	@echo "tone bench, tt, extracted core: f_LO 0.9 GHz, -40 dBm tones at f_LO+5 MHz (905 MHz) and f_LO-40 MHz (860 MHz)"
 	$(SIGNOFF) sim signoff/kulan_notch.toml tone --corner tt --samples 0 --out build/demo
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-sim:
+sim: layout-pex
 	$(SIGNOFF) sim signoff/kulan_notch.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim_$(BENCH)_$(CORNER)
 
-signoff:
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/lna_core.py build/layout/lna_core.gds
+
+layout-pex: layout
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core --out build/layout/extract --to build/layout/extract
+	$(PYTHON) layout/merge_fingers.py build/layout/extract/lna_core.spice build/layout/lna_core.pex.spice
+
+layout-png: layout
+	$(PYTHON) layout/plot_layout.py build/layout/lna_core.gds doc/layout_lna_core.png
+
+signoff: layout-pex
 	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
 
 test: unit signoff
 
 clean:
 	rm -rf build
+
+# ---- sweeps and crossings, outside CI (signoff sim on signoff/crossings/; figures in $(OUT)/*.log) ----
+#   make startup-lna      whole-LNA start-up from the supply ramp, 12 us, at tt and ss_cold
+#   make vsw-sweep        tone bench at VSW 0.30-0.45 V, tt and ss_hot
+#   make passband-sweep   gain against offset from f_LO, -60 to +60 MHz in 5 MHz steps, tt and ss_hot
+#   make crossings        gm, loop, startup, lo and tone at the crossings of the specification's ranges
+# VIEW=--schematic simulates lna_core's schematic in place of its extraction. startup-lna takes it by
+# default: with the extracted core a whole-LNA transient costs about eight times as much, and 12 us of
+# it would take hours.
+CROSSINGS := signoff/crossings/kulan_notch_crossings.toml
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_rclo,ff_cold_rchi
+OUT  ?= build
+JOBS ?= 2
+VIEW ?=
+STARTUP_VIEW ?= --schematic
+
+.PHONY: startup-lna vsw-sweep passband-sweep crossings
+
+startup-lna:
+	@mkdir -p $(OUT)
+	$(SIGNOFF) sim $(CROSSINGS) startup_lna --corner tt,ss_cold $(STARTUP_VIEW) --samples 0 -j $(JOBS) --out $(OUT)/startup_lna > $(OUT)/startup_lna.log; status=$$?; cat $(OUT)/startup_lna.log; exit $$status
+
+vsw-sweep:
+	@mkdir -p $(OUT)
+	$(SIGNOFF) sim signoff/kulan_notch.toml tone --corner tt,ss_hot $(VIEW) --samples 0 --at vswv=0.30,0.35,0.40,0.45 -j $(JOBS) --out $(OUT)/vsw_sweep > $(OUT)/vsw_sweep.log; status=$$?; cat $(OUT)/vsw_sweep.log; exit $$status
+	$(PYTHON) -m measure.sweep table-vsw $(OUT)/vsw_sweep.log
+
+passband-sweep:
+	@mkdir -p $(OUT)
+	$(SIGNOFF) sim $(CROSSINGS) passband --corner tt,ss_hot $(VIEW) --samples 0 --at side=-1,1 -j $(JOBS) --out $(OUT)/passband_sweep > $(OUT)/passband_sweep.log; status=$$?; cat $(OUT)/passband_sweep.log; exit $$status
+	$(PYTHON) -m measure.sweep table-passband $(OUT)/passband_sweep.log
+
+crossings:
+	@mkdir -p $(OUT)
+	$(SIGNOFF) sim $(CROSSINGS) gm loop startup lo tone --corner $(CROSSING_CORNERS) $(VIEW) --samples 0 -j $(JOBS) --out $(OUT)/crossings > $(OUT)/crossings.log; status=$$?; cat $(OUT)/crossings.log; exit $$status

@@ -6,11 +6,12 @@ kulan-notch block bench: in-band gain without and with a -5 dBm blocker at f_LO-
 .param flo = 0.9e9
 .include ../cells/kulan_notch.spice
 .include lna_bench.inc
+.include lna_settled.inc
 * -40 dBm signal (EMF peak 6.325 mV); blocker -5 dBm available: EMF peak sqrt(8 x 50 x 0.316 mW) = 0.3557 V
 .param vblk = 0
-VSIG src1 0 dc 0 sin(0 6.325m {flo+5e6})
-VBLK src src1 dc 0 sin(0 {vblk} {flo-40e6})
-.tran 5p 300n 100n 5p
+VSIG src1 0 dc 0 sin(0 6.325m {flo+5e6} {trf})
+VBLK src src1 dc 0 sin(0 {vblk} {flo-40e6} {trf})
+.tran 5p 400n 200n 5p
 .control
 set num_threads=1
 run

@@ -2,20 +2,28 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/lna_gm.spice
 .include ../cells/lna_dcloop.spice
+.include ../cells/lna_decap.spice
 * for hand runs (signoff sets vdd, models, temperature and corner)
 .param vdd=1.8
 
-* supplies: the Gm's own VDD source so that its current is read alone
-VDDG vddg 0 {vdd}
-VDDL vddl 0 {vdd}
-VBP  vbp  0 {vdd}
-VBN  vbn  0 0
-VSW  vsw  0 0.35
-* IBIAS = 200 uA, ideal
-IB   vddl ibias 200u
+* SUPPLIES
+* board rails behind the package (package.inc), the IP's decoupling on its pins; VSNS reads the Gm's
+* current alone
+.param vswv = 0.30
+VVDD   vddb   0 {vdd}
+VVDDLO vddlob 0 {vdd}
+.include package.inc
+XDC vdd vddlo vss lna_decap
+VSNS vdd vddg 0
+* VSW from a reference buffer (1 ohm); the pin must be driven from a low impedance, because RB returns
+* the Gm's DC current into it while the replica loop takes it as its reference
+VVSW vswr 0 {vswv}
+RVSW vswr vswb 1
+IB   vddb ibias 200u
+RIB  vddb ibias 1meg
 
-XL vsw ibias vgn vgp vbn vbp vddl 0 lna_dcloop
-XG rfin rfout vgn vgp vbn vbp vddg 0 lna_gm
+XL vsw ibias vgn vgp vbn vbp vdd vss lna_dcloop
+XG rfin rfout vgn vgp vbn vbp vddg vss lna_gm
 
 * RFIN: RB = 10 kohm to VSW as in the top cell; the AC test voltage through a DC block
 RB  rfin vsw 10k
@@ -25,14 +33,14 @@ VIN ain 0 dc 0 ac 1
 CPAD rfout 0 0.2p
 CBLK rfout lo 100p
 RL   lo 0 50
-XS0 rfout 0 bb0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
-XS1 rfout 0 bb1 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
-XS2 rfout 0 bb2 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
-XS3 rfout 0 bb3 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
-VBB0 bb0 0 0.35
-VBB1 bb1 0 0.35
-VBB2 bb2 0 0.35
-VBB3 bb3 0 0.35
+XS0 rfout vss bb0 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
+XS1 rfout vss bb1 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
+XS2 rfout vss bb2 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
+XS3 rfout vss bb3 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=30.45 as=30.45 pd=222.6 ps=222.6
+VBB0 bb0 0 {vswv}
+VBB1 bb1 0 {vswv}
+VBB2 bb2 0 {vswv}
+VBB3 bb3 0 {vswv}
 * short-circuit output current for gm: an AC short (1 uF) at RFOUT through the 0 V sense source.
 * gm_ms is the whole cell's |i_sc / v(RFIN)|: it includes the gate coupling and R_F's feed-forward current
 * (about -1/R_F = -1.8 mS), so it reads a little below the transistors' own gm.
@@ -42,7 +50,7 @@ VSC sc 0 0
 .control
 set num_threads=1
 op
-let id_ma = -i(vddg)*1000
+let id_ma = i(vsns)*1000
 let vout_dc_mv = (v(rfout)-v(vsw))*1000
 let vgn_v = v(vgn)
 let vgp_v = v(vgp)

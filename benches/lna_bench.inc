@@ -1,16 +1,23 @@
 * The bench around kulan-notch, shared by every whole-LNA deck (tone, band, block, swc).
-* One value of each bias at every corner (no trim). Nodes: vdd, vss = 0, src (EMF of the 50 ohm source,
+* One value of each bias at every corner (no trim). Nodes: vddb and vddlob (board supplies), vdd, vddlo,
+* vss (the IP's pins, behind package.inc), src (EMF of the 50 ohm source,
 * set by the deck), port, pin, rfin, rfout, load, lsh0..3.
-* The deck defines .param flo (LO frequency) before including this file.
+* The deck defines .param flo (LO frequency) before including this file, and the board supplies vddb and
+* vddlob and the IBIAS source: the RF decks through lna_settled.inc, the start-up deck ramped.
 
 * ---- supplies and biases ----
-.param vswv = 0.35
+.param vswv = 0.30
 .param ibiasv = 200u
-VVDD  vdd 0 {vdd}
-VVSW  vsw 0 {vswv}
-VVBN  vbn 0 0
-VVBP  vbp 0 {vdd}
-IIB   vdd ibias {ibiasv}
+* RF sources start at trf, after the LO has run alone: the LO's first, unordered pulses kick the 40 MHz
+* notch resonators (Q 20, 160 ns), which must have rung down before the tones' settling time begins
+.param trf = 100n
+* VSW from a reference buffer (1 ohm); the pin must be driven from a low impedance, because RB returns
+* the Gm's DC current into it while the replica loop takes it as its reference
+VVSW vswr 0 {vswv}
+RVSW vswr vswb 1
+
+* ---- package: 1 nH and 0.3 ohm on each supply pin, ten down-bonds in parallel on VSS (the paddle) ----
+.include package.inc
 
 * ---- CLK2X: rail-to-rail square at 2 f_LO, 50 % duty at mid-swing, 50 ps edges, behind 100 ohm ----
 VCLK  clks 0 pulse(0 {vdd} 0 50p 50p {0.25/flo-50p} {0.5/flo})
@@ -50,17 +57,8 @@ LP3 lsh3 lp3 {lpkg}
 RP3 lp3 0 {rpkg}
 
 * ---- the IP ----
-XDUT rfin rfout clk2x ibias vsw vbn vbp lsh0 lsh1 lsh2 lsh3 vdd 0 kulan_notch
-
-* ---- settled bias (DR6): RB times the baseband capacitance is microseconds, so the transient starts from
-* the operating point with every baseband node at VSW and LSHk at 0 (.ic: a .nodeset alone let the operating
-* point put the baseband nodes of the off switches at 0.12 V, and the first 200 ns went into recharging
-* them), RFIN and RFOUT guessed at VSW and solved.
-.nodeset v(rfin)={vswv} v(rfout)={vswv}
-.ic v(xdut.bbl0)={vswv} v(xdut.bbl1)={vswv} v(xdut.bbl2)={vswv} v(xdut.bbl3)={vswv}
-+ v(xdut.bbr0)={vswv} v(xdut.bbr1)={vswv} v(xdut.bbr2)={vswv} v(xdut.bbr3)={vswv}
-+ v(lsh0)=0 v(lsh1)=0 v(lsh2)=0 v(lsh3)=0
+XDUT rfin rfout clk2x ibias vsw vbn vbp lsh0 lsh1 lsh2 lsh3 vdd vddlo vss kulan_notch
 
 * ---- the vectors that lna_wrdata.inc writes (a deck may .save more)
-.save v(src) v(port) i(vport) v(load) v(vsw) v(rfin) v(rfout)
+.save i(vvdd) i(vvddlo) v(src) v(port) i(vport) v(load) v(vsw) v(rfin) v(rfout)
 + v(xdut.bbl0) v(xdut.bbl1) v(xdut.bbl2) v(xdut.bbl3) v(xdut.bbr0) v(xdut.bbr1) v(xdut.bbr2) v(xdut.bbr3)

@@ -1,5 +1,5 @@
 lo bench: LO generator, last buffers and switches on the baseband network, start-up from each divider state
-* lna_logen + lna_core + lna_bbnet; RFIN/RFOUT held at VSW = 0.35 V through 50 ohm, no RF.
+* lna_logen, lna_core, lna_bbnet and lna_decap (lo_dut.inc); RFIN/RFOUT held at VSW through 50 ohm, no RF.
 * Supply ramps 0 -> {vdd} in 1 ns from t = 0; CLK2X (2 f_LO, 50 % duty, 50 ps edges) from a 100 ohm source.
 * DR9: the divider comes up in the state that the first clock edges on the supply ramp leave it in, so the
 * cases start the clock 0, 1/4, 1/2 and 3/4 of an LO period (0 to 1.5 input periods) after t = 0 (s0..s3:
@@ -15,8 +15,9 @@ lo bench: LO generator, last buffers and switches on the baseband network, start
 .include ../cells/lna_logen.spice
 .include ../cells/lna_core.spice
 .include ../cells/lna_bbnet.spice
+.include ../cells/lna_decap.spice
 
-VVDD vdd 0 PWL(0 0 1n {vdd})
+VVDD vddb 0 PWL(0 0 1n {vdd})
 VCK ck_src 0 PULSE(0 {vdd} {tclk0+tdfrac/(2*flo)} 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)})
 RCK ck_src clk2x 100
 .include lo_dut.inc

@@ -2,7 +2,7 @@ lo_stop bench: stopped clock (DR8), held high then held low for 2 us each, and t
 * lna_logen + lna_core + lna_bbnet as in lo.sp, f_LO = 1.0 GHz. CLK2X runs 10 ns, is held high for 2 us, runs
 * 20 ns, is held low for 2 us and runs 20 ns again. At the end of each hold the bench prints the largest
 * distance of any switch gate from its nearest rail (mV) and the supply current (mA); after each restart it
-* prints the time from the first clock edge to the rise of gate 3 of both banks (the last of the four).
+* prints the time from the end of the hold to the rise of gate 3 of both banks (the last of the four).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param flo=1e9
@@ -15,14 +15,15 @@ lo_stop bench: stopped clock (DR8), held high then held low for 2 us each, and t
 .include ../cells/lna_logen.spice
 .include ../cells/lna_core.spice
 .include ../cells/lna_bbnet.spice
+.include ../cells/lna_decap.spice
 
-VVDD vdd 0 PWL(0 0 1n {vdd})
-* three clock bursts (2 f_LO, 50 ps edges; a fixed number of pulses, so the holds carry no time steps) and the
-* selector that holds CLK2X high, then low, between them
-VK1 ck1 0 PULSE(0 {vdd} 0 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)} {10n*2*flo})
-VK2 ck2 0 PULSE(0 {vdd} {t2} 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)} {20n*2*flo})
-VK3 ck3 0 PULSE(0 {vdd} {t4} 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)} {20n*2*flo})
-BCK ck_src 0 V = time < {t1} ? v(ck1) : time < {t2} ? {vdd} : time < {t3} ? v(ck2) : time < {t4} ? 0 : v(ck3)
+VVDD vddb 0 PWL(0 0 1n {vdd})
+* CLOCK: three bursts and the high hold, in series on the board (2 f_LO, 50 ps edges, fixed pulse counts). The
+* hold falls while the second burst rises, so CLK2X stays high across t2 and the first edge after it is a fall.
+VK1 ck_src ck_a PULSE(0 {vdd} 0 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)} {10n*2*flo})
+VHI ck_a ck_b PULSE(0 {vdd} {t1} 50p 50p {thold-50p} {4*thold})
+VK2 ck_b ck_c PULSE(0 {vdd} {t2} 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)} {20n*2*flo})
+VK3 ck_c 0 PULSE(0 {vdd} {t4} 50p 50p {0.5/(2*flo)-50p} {1/(2*flo)} {20n*2*flo})
 RCK ck_src clk2x 100
 .include lo_dut.inc
 
@@ -60,7 +61,7 @@ foreach g gl0 gl1 gl2 gl3 gr0 gr1 gr2 gr3
 end
 let stop_hi_ma = -1000*hi_idd
 let stop_lo_ma = -1000*lo_idd
-* restart: from the first clock edge after each hold to the rise (at VDD/2) of the later of gl3 and gr3
+* restart: from the end of each hold to the rise (at VDD/2) of the later of gl3 and gr3
 let half = hi_vdd/2
 meas tran hi_tgl3 when v(xcore.gl3)=$&half rise=1 from=2.010u
 meas tran hi_tgr3 when v(xcore.gr3)=$&half rise=1 from=2.010u

@@ -1,4 +1,4 @@
-* Control lines shared by the lo bench's cases: write the eight switch-gate voltages (the columns of
+* Control lines shared by the cases of the lo and lo_mm benches: write the eight switch-gate voltages (the columns of
 * measure.lo) of the last transient into the file named by the variable wrfile.
 let gl0 = v(xcore.gl0)
 let gl1 = v(xcore.gl1)

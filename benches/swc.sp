@@ -7,10 +7,11 @@ kulan-notch swc bench: the tone stimulus on the switched-LC LNA and on its switc
 .param flo = 0.9e9
 .include ../cells/kulan_notch.spice
 .include lna_bench.inc
+.include lna_settled.inc
 * two -40 dBm tones (EMF peak 6.325 mV each)
-VSIG src1 0 dc 0 sin(0 6.325m {flo+5e6})
-VREJ src src1 dc 0 sin(0 6.325m {flo-40e6})
-.tran 5p 300n 100n 5p
+VSIG src1 0 dc 0 sin(0 6.325m {flo+5e6} {trf})
+VREJ src src1 dc 0 sin(0 6.325m {flo-40e6} {trf})
+.tran 5p 400n 200n 5p
 .control
 set num_threads=1
 run

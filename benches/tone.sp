@@ -1,17 +1,19 @@
 kulan-notch tone bench: whole LNA, f_LO 0.9 GHz, -40 dBm tones at f_LO+5 MHz and f_LO-40 MHz
 * Figures (python3 -m measure.tone): gain_db, rej_db, s11_db, dc_out_mv, drift_mv.
-* 300 ns from the settled bias: 100 ns of settling, then the 200 ns window of the coherent FFT (5 MHz bins).
+* From the settled bias the LO runs alone for 100 ns, the tones start at 100 ns (trf), and after their 100 ns of
+* settling comes the 200 ns window of the coherent FFT (5 MHz bins), 200-400 ns.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 * hand runs only: signoff replaces the models and sets vdd, temperature and corner itself
 .param vdd = 1.8
 .include ../cells/kulan_notch.spice
 .param flo = 0.9e9
 .include lna_bench.inc
+.include lna_settled.inc
 * -40 dBm available from 50 ohm: EMF peak = sqrt(8 x 50 ohm x 0.1 uW) = 6.325 mV, one source per tone
 .param vtone = 6.325m
-VSIG src1 0 dc 0 sin(0 {vtone} {flo+5e6})
-VREJ src src1 dc 0 sin(0 {vtone} {flo-40e6})
-.tran 5p 300n 100n 5p
+VSIG src1 0 dc 0 sin(0 {vtone} {flo+5e6} {trf})
+VREJ src src1 dc 0 sin(0 {vtone} {flo-40e6} {trf})
+.tran 5p 400n 200n 5p
 .control
 set num_threads=1
 run

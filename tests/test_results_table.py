@@ -1,11 +1,11 @@
-"""docs/results_table.py: known rows into known table lines; a garbled or missing values file fails."""
+"""doc/results_table.py: known rows into known table lines; a garbled or missing values file fails."""
 import importlib.util
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("results_table", ROOT / "docs" / "results_table.py")
+spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
 rt = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rt)
 

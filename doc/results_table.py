@@ -2,7 +2,7 @@
 project's own rows, the figure at each corner (the `at` points joined by ' / ', a mismatch run as its
 smallest..largest) and whether the limit is met.
 
-    python3 docs/results_table.py [build/signoff/kulan_notch]  > table.md
+    python3 doc/results_table.py [build/signoff/kulan_notch]  > table.md
 
 Reads spec/values.csv of the run and the limits from signoff/kulan_notch.toml with its included file.
 Fails (exit 1) on a missing file, column or row, or a value that is not a number.

@@ -16,7 +16,7 @@ R_RFIN is 50 ohm: a higher R_RFIN raised the input-side rejection but left S11 a
 Seen: at f_LO-40 MHz, Z_RF,i = 5.8-j7.6 ohm and rejection 21.9 dB at nominal values with ideal 3/6 ohm
 switches, under the 24 dB design target. Cause: with the package inductor in series with C_SH1, only C_S (in
 series with C_SH2) holds each BBLk at the RF offsets away from 40 MHz, and the 4-path sum of the baseband
-impedance at f - m f_LO adds a capacitive term (second plan review, case 1). Fix: C_P = 20 pF from each BBLk to
+impedance at f - m f_LO adds a capacitive term. Fix: C_P = 20 pF from each BBLk to
 VSS in lna_bbnet (counted in the passband budget): Z_RF,i = 4.2-j2.1 ohm, rejection 26.3 dB at nominal values.
 
 ## 3. In-band gain 4.7 dB on the first whole-LNA run (schematic, tone bench, tt)
@@ -42,7 +42,7 @@ R_F 550 ohm +0.4 dB, SW_L 600 um +1.0 dB, SW_R 400 um +0.5 dB. Taken: C_P 40 pF,
 (23.1 dB at tt). With SW_L 500 um as well, ss_hot gave 19.3 dB (23.9 dB at tt): the input side loses 3.3 dB
 there (R_SW and slower LO edges at 1.71 V) and the output side 1.3 dB. Moving the notch impedance down
 (C_SH1 60 pF with 264 nH, or 80 pF with 198 nH) gained only 0.3-0.4 dB at ss_hot and made the bias drift
-exceed 5 mV there. Open for the corners issue.
+exceed 5 mV there. This is the state that the levers of note 21 start from.
 
 ## Gm and replica loop (lna_gm, lna_dcloop; gm, loop and startup benches, schematic)
 6. Gm current 3.9-7.5 mA over the corners with the NMOS at L = 0.15 um (gm 92 mS at ff_cold). Cause: DIBL; the
@@ -83,3 +83,51 @@ exceed 5 mV there. Open for the corners issue.
     and a true 6 mV ramp 6.000 mV.
 20. ngspice's first point after `tstart` is a few fs late, which failed the window check. Fix: a tolerance
     of 1e-4 of the window.
+
+## Corners, supply and the drawn core
+21. Rejection 18.7 dB at ss_hot (20 dB row), after the three attempts of note 5. Cause: switch resistance at
+    85 C and 1.71 V (about 2.2 dB), the MIM's high corner detuning the notch (0.9 dB) and the supply's gate
+    drive (1.3 dB). Fix, all at once: nfet_01v8_lvt in both switch banks, SW_L 600 um with 1.5x last
+    buffers, C_SH1 20 units (36.4 pF, so the cap-high corners sit on 39.7 MHz) and VSW 0.30 V. Tone bench,
+    schematic, with the package and decap of note 23: 28.2 dB at tt, 22.2 dB at ss_hot, 25.4 dB at ss_cold
+    and ff_cold; gain 6.9-8.3 dB; 53.1 mW at 1.0 GHz tt (band bench).
+22. The first decap cell gave 0.12 pF per device where 8 pF was meant (an AC run of the cell alone). Cause:
+    the gate was wired to VSS (kit port order is D G S B). Fix: gate on the supply; 190 pF on VDD and 380 pF
+    on VDDLO measured the same way.
+23. The IP had no supply decoupling and the benches an ideal VDD. Fix: the package model on every supply
+    pin (1 nH and 0.3 ohm; the paddle 0.1 nH and 0.03 ohm on VSS), a separate LO supply pin VDDLO, and
+    lna_decap beside the blocks.
+24. With VSW behind 50 ohm the loop bench at ss_cold read positive feedback (return ratio -1316 at 1 Hz).
+    Cause: a second DC loop, VGP -> main Gm -> RFOUT -> R_F -> RFIN -> RB -> VSW pin -> the OTA's inverting
+    input, with a gain of about 0.032 x A_OTA x (R_source / 50 ohm), above 1 at ss_cold. Fix: VSW is a
+    low-impedance pin (1 ohm and the pin's package in the benches; PM 104.9 deg at ss_cold), stated with
+    the pins.
+25. Hand runs of a deck gave other figures than signoff's runs of the same deck. Cause: signoff's start-up
+    file sets ngbehavior=hsa, under which its corner's .param vdd stands; a plain ngspice run takes the
+    deck's later .param vdd = 1.8 instead. Fix: hand runs of a signoff deck use signoff's start-up file
+    (SPICE_USERINIT_DIR=<run>/spice) or `signoff sim`.
+26. Bias drift in the window at ss_hot: 4.4 mV on the tone bench and 6.65 mV with the blocker (5 mV
+    bound). First taken for the operating point, solved with the LO at rest, which put RFIN about 4 mV above
+    its running value; `.ic` at VSW on RFIN and RFOUT changed nothing (4.16 mV). The cause is in note 32.
+27. DRC failed on the first drawn core (8 errors in the kit's KLayout deck, 48 in Magic's rules): wide
+    metal-2 spacing. Cause: a buffer nfet's drain track merged with the gate line into a metal-2 shape wider
+    than 3 um, 0.2 um from the BBL track (0.28 um needed). Fix: 0.3 um between the switch tracks.
+28. LVS failed first. Cause: the schematic still held the estimated gate-line capacitors, which no layout
+    draws. Fix: removed once the extraction carries the gate lines (199 fF on each GLk, 67 fF on each GRk).
+29. The extracted core made every bench 15-30 times slower. Cause: Magic extracts one transistor a finger
+    (1408 in all). Fix: `layout/merge_fingers.py` joins each device's fingers into one instance (24) for
+    kulan_notch's benches (`make layout-pex`, signoff's `extracted` key, checked against the schematic);
+    `signoff/lna_core.toml` keeps Magic's per-finger netlist for its own sign-off.
+30. With fingers merged the lo bench still took twice the schematic's time. Cause: 48 floating dummy-poly
+    nets, each held by a huge resistor. Fix: dummies tied through a poly contact to the tap strips.
+31. The extracted core lost 0.6 dB of gain and 2.3 dB of S11 at tt. Cause: 123 fF from RFIN to each BBLk
+    through facing metal-1 source and drain strips. Partial fix: metal 1 over three quarters of each strip,
+    from its own track's side (93 fF left); the contact strips' coupling remains.
+32. The whole-LNA benches failed their 5 mV drift bound under the blocker at ss_hot (6.65 mV, then 5.25 mV
+    after the gate-bias change below). Cause: the LO's first, unordered pulses sample RFIN at random phases
+    and kick the 40 MHz notch resonators (Q 20, 160 ns), and with the notch on 39.7 MHz the blocker rings
+    them up as well; 100 ns after a common start they are still ringing. Fix: the RF sources start 100 ns
+    after the LO (the LO runs before any signal, as in a receiver), and the window keeps its 100 ns of
+    settling after the tones start (200-400 ns): 0.18 and 2.41 mV. The Gm's gate-bias resistors went from
+    5 to 2.5 kohm on the way (RFOUT's recovery from a DC step follows their R C; 4.4 -> 3.4 mV on the tone
+    bench at ss_hot).
