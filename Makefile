@@ -46,12 +46,12 @@ clean:
 
 # ---- sweeps and crossings, outside CI (signoff sim on signoff/crossings/; figures in $(OUT)/*.log) ----
 #   make startup-lna      whole-LNA start-up from the supply ramp, 12 us, at tt and ss_cold
-#   make vsw-sweep        tone bench at VSW 0.30-0.45 V, tt and ss_hot
+#   make vsw-sweep        tone bench at VSW 0.30-0.45 V, tt and ss_hot (exits 1 where a point misses a row)
 #   make passband-sweep   gain against offset from f_LO, -60 to +60 MHz in 5 MHz steps, tt and ss_hot
 #   make crossings        gm, loop, startup, lo and tone at the crossings of the specification's ranges
-# VIEW=--schematic simulates lna_core's schematic in place of its extraction. startup-lna takes it by
-# default: with the extracted core a whole-LNA transient costs about eight times as much, and 12 us of
-# it would take hours.
+# VIEW=--schematic simulates lna_core's schematic in place of its extraction. startup-lna takes the
+# schematic by default (STARTUP_VIEW): the start-up is set by the bias loop and the baseband capacitors,
+# and 12 us of the whole LNA cost about 80 min of CPU a corner.
 CROSSINGS := signoff/crossings/kulan_notch_crossings.toml
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_hot_rclo,ff_cold_rchi
 OUT  ?= build
@@ -67,13 +67,11 @@ startup-lna:
 
 vsw-sweep:
 	@mkdir -p $(OUT)
-	$(SIGNOFF) sim signoff/kulan_notch.toml tone --corner tt,ss_hot $(VIEW) --samples 0 --at vswv=0.30,0.35,0.40,0.45 -j $(JOBS) --out $(OUT)/vsw_sweep > $(OUT)/vsw_sweep.log; status=$$?; cat $(OUT)/vsw_sweep.log; exit $$status
-	$(PYTHON) -m measure.sweep table-vsw $(OUT)/vsw_sweep.log
+	$(SIGNOFF) sim signoff/kulan_notch.toml tone --corner tt,ss_hot $(VIEW) --samples 0 --at vswv=0.30,0.35,0.40,0.45 -j $(JOBS) --out $(OUT)/vsw_sweep > $(OUT)/vsw_sweep.log; status=$$?; cat $(OUT)/vsw_sweep.log; $(PYTHON) -m measure.sweep table-vsw $(OUT)/vsw_sweep.log || status=1; exit $$status
 
 passband-sweep:
 	@mkdir -p $(OUT)
-	$(SIGNOFF) sim $(CROSSINGS) passband --corner tt,ss_hot $(VIEW) --samples 0 --at side=-1,1 -j $(JOBS) --out $(OUT)/passband_sweep > $(OUT)/passband_sweep.log; status=$$?; cat $(OUT)/passband_sweep.log; exit $$status
-	$(PYTHON) -m measure.sweep table-passband $(OUT)/passband_sweep.log
+	$(SIGNOFF) sim $(CROSSINGS) passband --corner tt,ss_hot $(VIEW) --samples 0 --at side=-1,1 -j $(JOBS) --out $(OUT)/passband_sweep > $(OUT)/passband_sweep.log; status=$$?; cat $(OUT)/passband_sweep.log; $(PYTHON) -m measure.sweep table-passband $(OUT)/passband_sweep.log || status=1; exit $$status
 
 crossings:
 	@mkdir -p $(OUT)

@@ -26,8 +26,7 @@ RCLK  clks clk2x 100
 * ---- input: 50 ohm source (RS), current probe, fixed matching network, pad ----
 * R_RFIN = 50 ohm: the network only blocks DC and tunes out the input capacitance; the in-band input
 * resistance comes from the Gm's feedback resistor. Inductor Q 30 at 0.9 GHz, capacitor Q 100. LM = 10 nH tunes out
-* about 4 pF at RFIN (Gm gates, switch drains, pad); on the schematic at tt S11 was -10.0 dB with 20 nH and
-* -16.9 dB with 10 nH (tone bench, R_F 270 ohm, IBIAS 200 uA).
+* about 4 pF at RFIN (Gm gates, switch drains, pad).
 RS    src port 50
 VPORT port pin dc 0
 LM    pin lmr {lmatch}

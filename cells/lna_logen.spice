@@ -18,9 +18,16 @@ XA1P c1a XIN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=
 XB1N c1b XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB1P c1b XIN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XA2N c2a c1a VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fan-out 2
-XA2P c2a c1a VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=3 ad=1.93 as=1.93 pd=14.5 ps=14.5
+XA2P c2a c1a VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.4 ps=17.4 $ 12, not 10: CLK runs long with the trim off, so the trim has range both ways
 XB2N c2b c1b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fan-out 4
-XB2P c2b c1b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=3 ad=1.93 as=1.93 pd=14.5 ps=14.5
+XB2P c2b c1b VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.4 ps=17.4
+* duty trim: a VC-starved pull-down beside A2 and one beside B2; VC up makes CLK fall and CLKB rise earlier
+* (CLK high time down, CLKB high time up), about 8 %/V of LO duty near the working point (VC 0.9-1.1 V).
+* nfet only: a VC-gated pfet would be off above VC 0.8 V at ss_cold
+XA2TN c2a c1a a2tn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XA2SN a2tn VC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starved by VC
+XB2TN c2b c1b b2tn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB2SN b2tn VC VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBDN c2bd c2b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy load
 XBDP c2bd c2b VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XA3N c3a c2a VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
@@ -33,6 +40,35 @@ XX1N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd
 XX1P CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7
 XX2N CLK CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 XX2P CLK CLKB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.7 ps=25.7
+* DUTY CORRECTION
+* SP = mean of LO1, LO3, lp0, lp2 and SN = mean of LO0, LO2, lp1, lp3 (each path at both taper nodes; both at VDD/2);
+* SP - SN = VDD (duty of paths 0, 2 - duty of paths 1, 3), 18 mV per %. VC integrates it and trims CLK's high
+* time against CLKB's until the pulse pairs are equal. A stopped clock only drives VC to a rail: the trim sets
+* drive strength, never a DC level on XIN
+XRFP0 lp0 sp1 VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ ~100 k each: 65 uW for the eight
+XRFP1 LO1 sp1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XRFP2 lp2 sp1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XRFP3 LO3 sp1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XCFP1 sp1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12.5 fF, 0.35 ns
+XRFP4 sp1 SP VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ 10 k into 25 fF and the OTA gate: 0.6 ns
+XCFP2 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XRFN0 LO0 sn1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XRFN1 lp1 sn1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XRFN2 LO2 sn1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XRFN3 lp3 sn1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
+XCFN1 sn1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+XRFN4 sn1 SN VSS sky130_fd_pr__res_high_po w=0.35 l=9
+XCFN2 SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XROB VDD NBO VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ ~12 uA
+XOBN NBO NBO VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ wide: the tail saturates at 0.1 V
+XOTN ot NBO VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ 24 uA tail
+XOIA om SP ot VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ weak inversion; random offset ~2.5 mV, 0.15 %
+XOIB VC SN ot VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+XOMA om om VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ wide: om stays above ot
+XOMB VC om VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+XRVZ VC vcz VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ 180 k: proportional path; tracks the start-up drift by 25 ns at ss_cold
+XCVL vcz VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ integrator, 62 fF in all; split 4:1 to the rails so that VC comes up
+XCVH vcz VDD sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ at 0.17 VDD: the start-up duty error then lifts it to its point, not past
 * DIVIDER CLOCK
 * CKD = D2(D1(XIN)) leads CLK by two stages
 XD1N ckd1 XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

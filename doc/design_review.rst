@@ -21,13 +21,15 @@ or upkeep.
        leave about 17-19 dB.
      - high
      - Low-Vt switches in both banks, SW_L 600/0.15 um, C_SH1 20 units (notch on 39.7 MHz at the cap-high
-       corners), VSW 0.30 V chosen by the sweep, R_RFIN 50 ohm.
-     - ``tone`` at every corner (rows rejection, function_rejection); ``make vsw-sweep``; ``make crossings``
+       corners), VSW 0.30 V chosen by the sweep (the most rejection in 0.30-0.45 V), R_RFIN 50 ohm.
+     - ``tone`` at every corner on the extracted core (rows rejection, function_rejection); ``make
+       vsw-sweep`` and ``make crossings`` (design notes 37 and 39)
    * - DR2
      - The +5 MHz gain sees C_SH1 + C_P + (1+A) C_S at each BBL node, not C_S alone.
      - high
-     - C_SH1 36.4 pF with 396 nH, C_S 5.5 pF, C_SH2 100 pF, C_P 40 pF.
-     - ``tone`` and ``band`` at every corner; ``make passband-sweep``
+     - C_SH1 36.4 pF with 396 nH, C_S 5.5 pF, C_SH2 100 pF, C_P 40 pF; -3 dB edges at -8.9/+9.6 MHz at
+       ss_hot.
+     - ``tone`` and ``band`` at every corner; ``make passband-sweep`` (design notes 38)
    * - DR3
      - 60 mS of Gm leaves the gain at 3.5-4.3 dB.
      - high
@@ -36,13 +38,15 @@ or upkeep.
    * - DR4
      - LO power outgrows its budget once the switches grow.
      - medium
-     - Last buffers sized per switch; the power row holds at 1.0 GHz.
+     - Last buffers sized per switch, their pfets 3.75 times the nfet (design notes 34); the power row holds
+       at 1.0 GHz on the extracted core.
      - ``band`` at 1.0 GHz, tt (row power); ``lo`` prints power_lo_mw
    * - DR5
      - Duty and skew fail before any mismatch when a pulse's two edges come from different latches.
      - high
-     - Every pulse is retimed on CLK or CLKB from a matched splitter.
-     - ``lo`` at every corner (project rows lo_duty_spread_sys, lo_skew_sys)
+     - Every pulse is retimed on CLK or CLKB from a matched splitter; a duty correction loop holds the
+       even paths' pulses equal to the odd paths' (design notes 36).
+     - ``lo`` at every corner (project rows lo_duty_spread_sys, lo_skew_sys); ``make crossings``
    * - DR6
      - A bench measures before the bias has settled.
      - medium
@@ -98,23 +102,28 @@ or upkeep.
    * - R3-2
      - Systematic LO duty and skew at ss_cold judged by no row.
      - high
-     - See DR5.
-     - ``lo`` rows at every corner; ``lo_mm`` 30 samples at ss_cold
+     - Project rows on ``lo`` at every corner at the DR5 budgets (0.5 %, 2.5 ps), and on ``lo_mm`` over 30
+       fixed-seed samples at ss_cold; the duty correction loop of DR5 (design notes 35 and 36).
+     - ``lo`` rows lo_duty_spread_sys and lo_skew_sys at every corner; ``lo_mm`` rows
+       lo_duty_spread_mm_ss_cold and lo_skew_mm_ss_cold
    * - R3-3
      - Bias start-up shown on an incomplete circuit with an ideal IBIAS.
      - medium
-     - Whole-LNA start-up from a supply ramp with a real IBIAS source and the clock running.
-     - ``make startup-lna``
+     - Whole-LNA start-up from a supply ramp with IBIAS from a PMOS mirror that rises with the supply, the
+       clock running and no ``.ic`` (schematic; about 80 min of CPU a corner, so outside CI).
+     - ``make startup-lna`` (design notes 40); bias_start stays on ``startup`` (lna_dcloop with lna_gm)
    * - R3-4
      - Wire loads between blocks inside the leaf to be drawn; probed gates not labelled.
      - medium
      - Loads between blocks in the top cell; GL0-GL3 and GR0-GR3 labelled in the layout.
-     - ``signoff/lna_core.toml`` (lvs); ``lo`` on the extracted core
+     - ``signoff/lna_core.toml`` (lvs, core_skew); ``lo`` on the extracted core
    * - R3-5
      - Wording about how the work was organised; stale values; runt pulses in the stopped-clock bench.
      - low
-     - Design facts only; values from the cells; 50 ps edges on the holds.
-     - reading of the files; ``lo_stop``
+     - Design facts only; values from the cells; 50 ps edges on the holds; lna_core and lna_logen trimmed to
+       labels and the unexpected reasons.
+     - a search (grep) of cells/, benches/, layout/, measure/, signoff/ and doc/ for such wording, none
+       left; ``lo_stop`` at ss_hot
    * - R3-6
      - The review table was not where the project keeps its documents.
      - low
@@ -126,3 +135,15 @@ or upkeep.
      - high
      - VSW must come from a low impedance (the benches use 1 ohm and the pin's package); stated with the pins.
      - ``loop`` at every corner (row loop_pm)
+   * - R4-2
+     - The extracted core's gate lines and the larger taper put the supply power at 60.35 mW (1.0 GHz, tt)
+       against 60 mW.
+     - high
+     - Last-buffer pfets 480 -> 360 um and 160 -> 120 um, equal ratios in both banks (design notes 34).
+     - ``band`` at 1.0 GHz, tt (row power); ``core`` (row core_skew)
+   * - R4-3
+     - At the crossing ff, 85 C, 1.71 V the systematic duty spread was 0.607 % against the 0.5 % budget.
+     - medium
+     - The duty correction loop of DR5 (0.318 % there). The crossing is no corner of the locked file, so the
+       case is listed here and in the design notes rather than kept as a CI row.
+     - ``make crossings`` (design notes 39)

@@ -1,10 +1,14 @@
 """Write the README's results table from a signoff run: one line per row of the specification and of the
 project's own rows, the figure at each corner (the `at` points joined by ' / ', a mismatch run as its
-smallest..largest) and whether the limit is met.
+smallest..largest), whether the limit is met, and which view of lna_core the row's bench simulates.
 
     python3 doc/results_table.py [build/signoff/kulan_notch]  > table.md
 
 Reads spec/values.csv of the run and the limits from signoff/kulan_notch.toml with its included file.
+The lna_core column follows the bench's deck and the files it includes: "extracted" where they reach
+cells/lna_core.spice or cells/kulan_notch.spice (which holds lna_core) and the configuration gives
+lna_core a layout, "schematic" where they reach it without one, "none" where the bench holds no
+lna_core; blank for a bench the configuration lacks. The other blocks are always schematics.
 Fails (exit 1) on a missing file, column or row, or a value that is not a number.
 """
 import csv
@@ -23,6 +27,33 @@ def specs(config="signoff/kulan_notch.toml"):
     if not rows:
         raise SystemExit(f"results_table: no [[spec]] rows in {config}")
     return rows
+
+
+def includes(deck, seen=None):
+    """The deck and every file it reaches through .include or .inc lines, as resolved paths."""
+    seen = set() if seen is None else seen
+    deck = deck.resolve()
+    if deck in seen:
+        return seen
+    if not deck.is_file():
+        raise SystemExit(f"results_table: {deck} is missing")
+    seen.add(deck)
+    for line in deck.read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() in (".include", ".inc"):
+            includes(deck.parent / tok[1].strip("'\""), seen)
+    return seen
+
+
+def core_views(config, root):
+    """{bench name: "extracted" | "schematic" | "none"} for every [[bench]] of the configuration."""
+    drawn = any(c.get("name") == "lna_core" and "layout" in c for c in config.get("cell", []))
+    out = {}
+    for bench in config.get("bench", []):
+        names = {p.name for p in includes(root / bench["deck"])}
+        holds = bool(names & {"lna_core.spice", "kulan_notch.spice"})
+        out[bench["name"]] = ("extracted" if drawn else "schematic") if holds else "none"
+    return out
 
 
 def values(run):
@@ -58,9 +89,10 @@ def cell(points):
     return " / ".join(f"{v:.4g}" for _, v in points) if points else ""
 
 
-def table(rows, vals):
-    head = "| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | status |"
-    lines = [head, "|" + "---|" * 9]
+def table(rows, vals, views=None):
+    views = views or {}
+    head = "| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |"
+    lines = [head, "|" + "---|" * 10]
     for spec in rows:
         got = vals.get(spec["name"], [])
         by = {c: [p for p in got if p[0] == c or p[0].startswith(c + " flo=")] for c in CORNERS}
@@ -75,13 +107,16 @@ def table(rows, vals):
             status = "missed at " + ", ".join(bad)
         mism = f"{min(mm):.4g}..{max(mm):.4g} ({len(mm)} samples)" if mm else ""
         lines.append(f"| {spec['name']} | {spec['figure']} | {limit(spec)} | "
-                     + " | ".join(cell(by[c]) for c in CORNERS) + f" | {mism} | {status} |")
+                     + " | ".join(cell(by[c]) for c in CORNERS)
+                     + f" | {mism} | {views.get(spec['figure'].split('.')[0], '')} | {status} |")
     return "\n".join(lines)
 
 
 def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/kulan_notch"
-    print(table(specs(), values(run)))
+    config = "signoff/kulan_notch.toml"
+    views = core_views(tomllib.loads(Path(config).read_text()), Path("."))
+    print(table(specs(config), values(run), views))
     return 0
 
 

@@ -35,7 +35,7 @@ TIE_GAP = 0.35        # tap strip li to a dummy's poly contact
 M3_SPINE = 2.0        # width of the metal 3 spines
 
 # DEVICES (cells/lna_core.spice): fingers; SW_L and SW_R 5 um fingers, buffers 4 um
-NF = {"BL_N": 24, "SW_L": 120, "SW_R": 40, "BR_N": 8, "BL_P": 120, "BR_P": 40}
+NF = {"BL_N": 24, "SW_L": 120, "SW_R": 40, "BR_N": 8, "BL_P": 90, "BR_P": 30}
 WF_SW, WF_BUF = 5.0, 4.0
 
 # SLICE (um, from the slice base)

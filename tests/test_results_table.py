@@ -25,11 +25,39 @@ def test_known_table(tmp_path):
     run = write(tmp_path, "gain,tt,8.25,dB,schematic\ngain,ss_hot,4.9,dB,schematic\n"
                           "band,tt flo=700000000.0,8.8,dB,schematic\nband,tt flo=1000000000.0,7.9,dB,schematic\n"
                           "spread,tt sample 1,1.2,%,schematic\nspread,tt sample 2,0.3,%,schematic\n")
-    lines = rt.table(ROWS, rt.values(run)).splitlines()
-    assert lines[2] == "| gain | tone.gain_db | >= 5 dB | 8.25 | 4.9 |  |  |  | missed at ss_hot |"
-    assert lines[3] == "| band | band.gain_db | >= 5 dB | 8.8 / 7.9 |  |  |  |  | met |"
-    assert lines[4] == "| spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.3..1.2 (2 samples) | missed at tt mismatch |"
+    views = {"tone": "extracted", "band": "none"}
+    lines = rt.table(ROWS, rt.values(run), views).splitlines()
+    assert lines[2] == "| gain | tone.gain_db | >= 5 dB | 8.25 | 4.9 |  |  |  | extracted | missed at ss_hot |"
+    assert lines[3] == "| band | band.gain_db | >= 5 dB | 8.8 / 7.9 |  |  |  |  | none | met |"
+    assert lines[4] == "| spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.3..1.2 (2 samples) |  | missed at tt mismatch |"
     assert lines[5].endswith("| not measured |")
+
+
+def decks(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "cells" / "lna_core.spice").write_text("* core\n")
+    (tmp_path / "cells" / "lna_gm.spice").write_text("* gm\n")
+    (tmp_path / "benches" / "dut.inc").write_text(".include ../cells/lna_core.spice\n")
+    (tmp_path / "benches" / "lo.sp").write_text("* lo\n.include dut.inc\n.end\n")
+    (tmp_path / "benches" / "gm.sp").write_text("* gm\n.include ../cells/lna_gm.spice\n.end\n")
+    return {"bench": [{"name": "lo", "deck": "benches/lo.sp"}, {"name": "gm", "deck": "benches/gm.sp"}]}
+
+
+def test_core_view_follows_includes(tmp_path):
+    config = decks(tmp_path)
+    assert rt.core_views(config, tmp_path) == {"lo": "schematic", "gm": "none"}
+    config["cell"] = [{"name": "lna_core", "layout": "build/layout/lna_core.gds"}]
+    assert rt.core_views(config, tmp_path) == {"lo": "extracted", "gm": "none"}
+    config["cell"] = [{"name": "lna_gm", "layout": "gm.gds"}]
+    assert rt.core_views(config, tmp_path)["lo"] == "schematic"
+
+
+def test_core_view_missing_include_fails(tmp_path):
+    config = decks(tmp_path)
+    (tmp_path / "benches" / "dut.inc").unlink()
+    with pytest.raises(SystemExit):
+        rt.core_views(config, tmp_path)
 
 
 @pytest.mark.parametrize("text", ["gain,tt,eight,dB,schematic\n", "gain,tt,nan,dB,schematic\n"])

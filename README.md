@@ -5,110 +5,158 @@ devices and MIM capacitors. It is a gain-boosted 4-path N-path LNA with a comple
 input-side baseband capacitor C_SH1 has an in-package inductor in series, resonant at 40 MHz; the input
 switches move that short to f_LO +/- 40 MHz, so the transmit leakage 40 MHz below the LO meets a notch at
 RFIN. The design follows "A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE Self-Interference at
->= 40 MHz Offset" (Sections II-A to II-C). Every block is a hand-written transistor netlist in `cells/`.
+>= 40 MHz Offset" (Sections II-A to II-C). Every block is a hand-written transistor netlist in `cells/`; the
+switch core `lna_core` is also drawn (`layout/lna_core.py`), and every bench that holds it simulates its
+extraction.
 
 ## Block diagram
 
 ```
  50 ohm --[match: 10 nH shunt, 100 pF series]-- RFIN --+---[ lna_gm: inverter Gm, R_F 550 ohm ]---+-- RFOUT --[DC block]-- 50 ohm
                                           RB to VSW   |     ^ VGN (IBIAS mirror)  ^ VGP (DC loop)  |
-                                                      +--[SW_L k]-- BBLk --C_SH1k (40 pF)-- LSHk --(package 396 nH, Q 20)-- VSS
+                                                      +--[SW_L k]-- BBLk --C_SH1k (36.4 pF)-- LSHk --(package 396 nH, Q 20)-- VSS
                                                       |              |-- C_Pk (40 pF) -- VSS
                                                       |             C_Sk (5.5 pF)
                                                       |              |
                                                       |             BBRk --C_SH2k (100 pF)-- VSS
                                                       |              +------------[SW_R k]-------------+
- CLK2X --[ lna_logen: AC-coupled receiver, CLK/CLKB splitter, TSPC /2, 4 NAND retimers, taper ]-- LO0..3 (active low)
-       --[ last buffers in lna_core ]-- gates of SW_L k (400/0.15 um) and SW_R k (200/0.15 um), 25 % pulses, T/4 apart
+ CLK2X --[ lna_logen (VDDLO): AC-coupled receiver, CLK/CLKB splitter, TSPC /2, 4 NAND retimers, taper ]-- LO0..3 (active low)
+       --[ last buffers in lna_core (VDDLO) ]-- gates of SW_L k (600/0.15 um) and SW_R k (200/0.15 um), low Vt, 25 % pulses, T/4 apart
  IBIAS, VSW --[ lna_dcloop: IBIAS diode, 1/10 Gm replica, 5-transistor OTA ]-- VGN, VGP          (k = 0..3)
+ VDD, VDDLO --[ lna_decap: 190 pF on VDD, 380 pF on VDDLO ]-- VSS
 ```
 
 | cell | file | what it holds |
 |---|---|---|
-| `lna_gm` | `cells/lna_gm.spice` | inverter Gm (NMOS 400/0.2 um, PMOS 600/0.15 um), MIM gate coupling, res_high_po gate bias, R_F from OUT to IN (input match) |
-| `lna_dcloop` | `cells/lna_dcloop.spice` | VGN from IBIAS (200 uA), a 1/10 replica of the Gm pair held at VSW by a PMOS-input OTA driving VGP, 5.5 pF on VGP |
-| `lna_logen` | `cells/lna_logen.spice` | CLK2X receiver, matched CLK/CLKB splitter, TSPC divide-by-two with static outputs, four retiming NANDs, taper |
-| `lna_core` | `cells/lna_core.spice` | SW_L 0..3, SW_R 0..3 and one last buffer per switch, each its own instance |
-| `lna_bbnet` | `cells/lna_bbnet.spice` | per path C_SH1, C_P, C_S, C_SH2 (cap_mim_m3_1, 0.37 mm^2 in all) |
-| `kulan_notch` | `cells/kulan_notch.spice` | the top: the five blocks and RB (10 kohm) |
+| `lna_gm` | `cells/lna_gm.spice` | inverter Gm (NMOS 400/0.2 um, PMOS 600/0.15 um), MIM gate coupling, res_high_po gate bias (2.5 kohm), R_F from OUT to IN (input match) |
+| `lna_dcloop` | `cells/lna_dcloop.spice` | VGN from IBIAS (200 uA), a 1/10 replica of the Gm pair held at VSW by a PMOS-input OTA driving VGP |
+| `lna_logen` | `cells/lna_logen.spice` | CLK2X receiver, CLK/CLKB splitter, TSPC divide-by-two with static outputs, four retiming NANDs, taper |
+| `lna_core` | `cells/lna_core.spice`, drawn by `layout/lna_core.py` | SW_L 0..3, SW_R 0..3 (nfet_01v8_lvt) and one last buffer per switch, each its own instance |
+| `lna_bbnet` | `cells/lna_bbnet.spice` | per path C_SH1, C_P, C_S, C_SH2 (cap_mim_m3_1, 0.36 mm^2 in all) |
+| `lna_decap` | `cells/lna_decap.spice` | thin-oxide NMOS decoupling on VDD and VDDLO |
+| `kulan_notch` | `cells/kulan_notch.spice` | the top: the six blocks, RB (10 kohm) and the estimated wires between blocks |
 
-The bench around the IP (`benches/lna_bench.inc`) holds the 50 ohm source, the matching network (R_RFIN =
-50 ohm), the RFOUT pad, DC block and 50 ohm load, the four package inductors, CLK2X (2 f_LO, 50 ps edges,
-behind 100 ohm), IBIAS = 200 uA, VSW = 0.35 V, VBN = VSS and VBP = VDD, one value each at every corner.
+## Pins and operating conditions
+
+| pin | what | at the bench |
+|---|---|---|
+| RFIN | RF input; DC at VSW through RB | 50 ohm source through the match (10 nH shunt, 100 pF series), 0.3 pF pad |
+| RFOUT | RF output; DC within 100 mV of VSW | 0.2 pF pad, DC block, 50 ohm (the next stage) |
+| CLK2X | clock at 2 f_LO, rail to rail; AC-coupled inside | 50 ps edges behind 100 ohm |
+| IBIAS | bias current into the pin, 200 uA | a current source from the board's VDD with 1 Mohm across it; in the whole-LNA start-up a resistor-referenced PMOS mirror that rises with the supply |
+| VSW | switch bias, 0.30 V; must come from a low impedance (about 1 ohm): RB returns the Gm's DC current into it while the replica loop takes it as its reference (design notes 24) | 0.30 V behind 1 ohm and the pin's package |
+| VBN, VBP | Gm body biases | VSS and VDD |
+| LSH0..LSH3 | to the in-package inductors of the four paths (396 nH, Q 20) | inductors to VSS |
+| VDD | supply of the Gm and its bias loop, 1.8 V +/- 5 % | 1 nH and 0.3 ohm from the board |
+| VDDLO | supply of the LO generator and the last buffers, 1.8 V +/- 5 %; a pin of its own, so the LO's edge currents (tens of mA) never pass the Gm's supply pin | 1 nH and 0.3 ohm from the board |
+| VSS | ground, the exposed paddle | ten down-bonds, 0.1 nH and 0.03 ohm |
+
+f_LO 0.7-1.0 GHz; -40 to 85 C; the corners are those of the locked limits file (tt; ss at 85 C and at
+-40 C with 1.71 V; ff at -40 C with 1.89 V; passives moving with the transistors).
+
+The bench around the IP (`benches/lna_bench.inc`, `benches/package.inc`) holds all of the above. The RF decks
+(`lna_settled.inc`) start from the settled bias (`.ic` at VSW on RFIN, RFOUT and the baseband nodes), let the
+LO run alone for 100 ns, start the tones at 100 ns and measure over 200-400 ns.
 
 ## Results
 
-Every figure below comes from the schematic netlists (transistors; no block is drawn yet), from one run of
-`signoff run signoff/kulan_notch.toml` on this commit's cells and benches (the CI job's sign-off), which
-ended **SIGNOFF OPEN**: all that failed is on `signoff/pending`. The table was generated from that run's
-`build/signoff/kulan_notch/spec/values.csv` by `python3 docs/results_table.py`. Where a row has an `at`
-sweep, the values are at f_LO = 0.7 / 1.0 GHz; mismatch runs are at tt with the kit's fixed seeds; the
-project's own rows (gm_budget to clock_restart) keep design-review findings as rows. Figures of the
-model (nf, model_agreement, oob_iip3) do not exist yet.
+Every figure below comes from one run of `make signoff` (`signoff run` on `signoff/kulan_notch.toml`, then
+on `signoff/lna_core.toml`) on this commit's cells, layout and benches, the run that CI repeats. It ended
+**SIGNOFF OPEN** for kulan_notch (all that failed is on `signoff/pending`: the model's rows) and **SIGNOFF
+PASS** for lna_core. The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
+`python3 doc/results_table.py build/signoff/kulan_notch`. The column lna_core says which view of the
+switch core the row's bench simulates: `extracted` is Magic's capacitance-only extraction of the drawn core
+(fingers merged, `make layout-pex`) with every other block as its transistor schematic; `none` marks the
+benches that hold no lna_core (lna_gm and lna_dcloop alone, schematics). Where a row has an `at` sweep, the
+values are at f_LO = 0.7 / 1.0 GHz; mismatch runs use the kit's fixed seeds; the project's own rows (gm_budget
+to lo_skew_mm_ss_cold) keep design-review findings as rows. The model's figures (nf, model_agreement,
+oob_iip3) do not exist yet.
 
-| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | status |
-|---|---|---|---|---|---|---|---|---|
-| function_gain | tone.gain_db | >= 5 dB | 8.258 |  |  |  |  | met |
-| function_rejection | tone.rej_db | >= 20 dB | 23.11 |  |  |  |  | met |
-| gain_0p9 | tone.gain_db | >= 5 dB | 8.258 | 8.21 | 9.399 | 8.128 |  | met |
-| gain_band | band.gain_db | >= 5 dB | 8.786 / 7.926 | 8.719 / 7.934 | 9.928 / 9.102 | 8.619 / 7.803 |  | met |
-| rejection | tone.rej_db | >= 20 dB | 23.11 | 18.67 | 20.24 | 25.96 |  | missed at ss_hot |
-| lc_advantage | swc.advantage_db | >= 3 dB | 4.549 |  |  |  |  | met |
-| blocker | block.gain_drop_db | <= 1 dB | 0.06482 | 0.12 | 0.06568 | 0.03364 |  | met |
-| s11 | tone.s11_db | <= -8 dB | -13.11 | -10.39 | -11.23 | -15.3 |  | met |
-| nf | model.nf_db | <= 8 dB |  |  |  |  |  | not measured |
-| power | band.power_mw | <= 60 mW | 47.32 |  |  |  |  | met |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm |  |  |  |  |  | not measured (stretch) |
-| model_agreement | model.gain_error_db | <= 1 dB |  |  |  |  |  | not measured |
-| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.1691..1.219 (30 samples) | missed at tt mismatch |
-| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 1.082..3.4 (30 samples) | met |
-| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 23.07..23.22 (8 samples) | met |
-| loop_pm | loop.pm_deg | >= 45 deg | 106 | 102.9 | 103.6 | 111 |  | met |
-| bias_start | startup.settle_us | <= 20 us | 2.769 | 1.01 | 5.482 | 2.699 |  | met |
-| lo_start | lo.start_ns | <= 20 ns | 6.961 | 7.545 | 7.532 | 5.883 |  | met |
-| gm_budget | gm.gm_ms | >= 90 mS | 111.5 | 102.2 | 124.9 | 124.5 |  | met |
-| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 2.01 | 0.4608 | -1.043 | 4.226 |  | met |
-| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -4.722..6.748 (8 samples) | met |
-| clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.0014 |  |  |  | met |
-| clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.0014 |  |  |  | met |
-| clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.2024 |  |  |  | met |
-| clock_stop_current_low | lo_stop.stop_lo_ma | <= 17 mA |  | 0.2021 |  |  |  | met |
-| clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.684 |  |  |  | met |
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |
+|---|---|---|---|---|---|---|---|---|---|
+| function_gain | tone.gain_db | >= 5 dB | 6.835 |  |  |  |  | extracted | met |
+| function_rejection | tone.rej_db | >= 20 dB | 26.64 |  |  |  |  | extracted | met |
+| gain_0p9 | tone.gain_db | >= 5 dB | 6.835 | 6.799 | 8.017 | 6.723 |  | extracted | met |
+| gain_band | band.gain_db | >= 5 dB | 7.684 / 6.346 | 7.667 / 6.346 | 8.887 / 7.552 | 7.522 / 6.273 |  | extracted | met |
+| rejection | tone.rej_db | >= 20 dB | 26.64 | 21.46 | 23.81 | 25.25 |  | extracted | met |
+| lc_advantage | swc.advantage_db | >= 3 dB | 8.685 |  |  |  |  | extracted | met |
+| blocker | block.gain_drop_db | <= 1 dB | 0.05391 | 0.1022 | 0.055 | 0.05888 |  | extracted | met |
+| s11 | tone.s11_db | <= -8 dB | -10.75 | -8.963 | -9.548 | -11.65 |  | extracted | met |
+| nf | model.nf_db | <= 8 dB |  |  |  |  |  |  | not measured |
+| power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm |  |  |  |  |  |  | not measured (stretch) |
+| model_agreement | model.gain_error_db | <= 1 dB |  |  |  |  |  |  | not measured |
+| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08932..0.5122 (30 samples) | extracted | met |
+| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.4067..2.077 (30 samples) | extracted | met |
+| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 26.5..26.9 (8 samples) | extracted | met |
+| loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none | met |
+| bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none | met |
+| lo_start | lo.start_ns | <= 20 ns | 11.14 | 12.47 | 12.69 | 7.82 |  | extracted | met |
+| gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none | met |
+| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.862 | 1.768 | -1.165 | 6.638 |  | extracted | met |
+| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -6.15..10.27 (8 samples) | extracted | met |
+| clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
+| clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
+| clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
+| clock_stop_current_low | lo_stop.stop_lo_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
+| clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.289 |  |  |  | extracted | met |
+| lo_duty_spread_sys | lo.duty_spread_pct | <= 0.5 % | 0.2743 | 0.3667 | 0.4395 | 0.2299 |  | extracted | met |
+| lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3493 | 0.7095 | 0.4517 | 0.744 |  | extracted | met |
+| lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.078..0.86 (30 samples) | extracted | met |
+| lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.3826..1.986 (30 samples) | extracted | met |
 
-Unmet: **rejection at ss_hot** (18.7 dB against 20 dB; 20.2 dB at ss_cold) and **duty_spread** in one of 30
-mismatch samples (1.22 % against 1 %). Both are open in `signoff/pending` with the attempts made; the corners
-and mismatch are the next piece of work. NF, the model's agreement and the stretch OOB IIP3 wait for the model.
+The drawn core (`signoff/lna_core.toml`, SIGNOFF PASS): 117.4 x 70.0 um, DRC clean in KLayout's and Magic's
+decks, LVS matched, core_skew 0.109 / 0.130 / 0.179 / 0.073 ps at tt / ss_hot / ss_cold / ff_cold (limit
+5 ps); the planted faults core_buffer_wrong_lo and layout_gate_strap are caught by LVS, and
+logic_retime_wrong_phase (kulan_notch.toml) by lo_skew_sys.
 
-Run time (DR10, budget: simulation within 25 minutes on 8 cores): one whole-LNA transient (the tone bench at
-tt, 300 ns, `make demo`) takes 1 min 59 s of wall time on one thread; the whole `signoff run` took 14 min 7 s of wall time on 8 cores
-(100 min of CPU), and `.ci/run` on a clean clone with an empty HOME took 907 s (15 min 7 s; 104 min of CPU)
-on this 8-core machine, the time that it prints as its last line. On a 2-core machine expect about four
-times as long.
+![lna_core layout](doc/layout_lna_core.png)
+
+Start-up: the locked row bias_start is shown on lna_dcloop with lna_gm (the `startup` bench, IBIAS at its
+full value while VDD ramps). The whole LNA from the supply ramp, with IBIAS from a PMOS mirror that rises
+with the supply, the clock running and no `.ic` (`make startup-lna`, schematic of every block) settles
+within 5 mV in 4.04 us at tt and 3.97 us at ss_cold (design notes 40); it takes about 77 min of CPU a corner
+and is not part of CI. The VSW sweep, the passband sweep and the crossings are in design notes 37-39.
+
+Run time: `make signoff` took 23 min 49 s of wall time and 161 min of CPU on this 8-core machine
+(kulan_notch about 21.5 min, of which its spec rows 20 min and its fault 1.6 min; lna_core 2.5 min). `.ci/run` adds
+the package install and the unit tests (under a minute) and prints its CPU and wall time at the end. On a
+2-core machine the same CPU time gives about 85-90 min of wall time, within CI's 120 min.
 
 ## Commands
 
-Set up and run the main job (the tone bench at the typical corner: gain, rejection and S11 of the whole LNA):
+Set up and run the main job (the tone bench at the typical corner on the extracted core: gain, rejection
+and S11 of the whole LNA):
 
     python3 -m pip install -r requirements.txt && make demo
 
-Pass the tests (the unit tests of `measure/`, then `signoff run` on every configuration in `signoff/`):
+Pass the tests (the unit tests of `measure/` and `doc/`, then `signoff run` on every configuration in
+`signoff/`):
 
     make test
 
-`make sim BENCH=lo CORNER=ss_hot` runs one bench at one corner while designing.
+The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice 45,
+KLayout's Python module (`$PYTHON_EXE`) and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints one verdict
+as its last line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+open list `signoff/pending`, which CI prints; SIGNOFF FAIL fails CI.
 
-The project needs `signoff`, the sign-off command installed on this kind of machine, together with ngspice 45
-and the SKY130 kit under `$PDK_ROOT`. `signoff run` prints one verdict as its last line; only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the open list `signoff/pending`, which CI
-prints; SIGNOFF FAIL fails CI.
+While designing:
+- `make sim BENCH=lo CORNER=ss_hot` runs one bench at one corner (no mismatch samples).
+- Another f_LO: `signoff sim signoff/kulan_notch.toml tone --corner tt --samples 0 --at flo=0.8e9` (a list
+  such as `--at flo=0.7e9,0.8e9,0.9e9` sweeps it); `--schematic` simulates lna_core's schematic in place of
+  its extraction.
+- `make layout` draws the core into `build/layout/lna_core.gds`; `make layout-pex` extracts it (capacitance
+  only) and merges each device's fingers, for the whole-LNA benches; `make layout-png` redraws
+  `doc/layout_lna_core.png`.
+- Outside CI, with their results in `doc/design-notes.md`: `make startup-lna` (the whole LNA from the
+  supply ramp), `make vsw-sweep`, `make passband-sweep` and `make crossings`.
 
 ## Layout of the repository
 
-`cells/` (one block a file), `benches/` (plain ngspice decks and the shared bench include), `measure/`
-(Python measurements: coherent FFT, S11 from the port waves, duty and skew at the switch gates, phase margin,
-settling; product code with tests in `tests/`), `signoff/` (the configuration, the copy of the locked limits,
-`pending`), `docs/` (`design-notes.md`: each design failure with its cause and fix; `review.md`: the review
-table), `Makefile`, `.ci/run`.
-
-Not built yet, and listed in `signoff/pending`: the model (`model/`) and its bench (rows nf, model_agreement
-and the stretch row oob_iip3), the drawn core (`layout/`), the planted faults, the datasheet.
+`cells/` (one block a file), `layout/` (the core's drawing script, its plot, the finger merge),
+`benches/` (plain ngspice decks and the shared bench includes), `measure/` (Python measurements: coherent
+FFT, S11 from the port waves, duty and skew at the switch gates, phase margin, settling, sweeps; product
+code with tests in `tests/`), `signoff/` (the configurations, the copies of the locked limits, `pending`,
+and `crossings/`, which CI does not run), `doc/` (`design-notes.md`: each design failure with its cause and
+fix, and the sweeps; `design_review.rst`: the review table; `results_table.py`; the layout plot),
+`Makefile`, `.ci/run`.

@@ -131,3 +131,72 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     settling after the tones start (200-400 ns): 0.18 and 2.41 mV. The Gm's gate-bias resistors went from
     5 to 2.5 kohm on the way (RFOUT's recovery from a DC step follows their R C; 4.4 -> 3.4 mV on the tone
     bench at ss_hot).
+33. The LO's systematic balance at ss_cold (note 15: 1.68 % and 5.1 ps). Fix in lna_logen: the receiver's
+    offset resistor goes to VDD (600 kohm, XIN about 10 mV above the replica's trip point) instead of to
+    VSS; the CLK driver's pfet is 2.5 um narrower than CLKB's (37.5 against 40 um); the divider keepers are
+    0.42/1 um; the data buffers are twice as wide. lo bench (extracted core, last-buffer pfets 480 and
+    160 um; `signoff sim ... lo`, one corner a run): duty spread 0.037, 0.319, 0.353 and 0.403 % and skew
+    0.55, 1.02, 1.19 and 0.84 ps at tt, ss_hot, ss_cold and ff_cold; the locked mismatch rows at tt (30
+    samples) 0.034-0.870 % and 0.48-2.50 ps.
+34. Supply power 60.35 mW at f_LO 1.0 GHz, tt, on the first extracted core (row power: 60 mW; band bench).
+    Cause: the extracted gate lines (199 fF on each GLk, 67 fF on each GRk) and the larger taper of note 33;
+    ammeters in a copy of the lo circuit at tt gave 14.6 mA into lna_logen and 11.8 mA into lna_core.
+    Fix: the last buffers' pfets from 5 to 3.75 times their nfet (SW_L buffer 480 -> 360 um, SW_R buffer
+    160 -> 120 um), which takes gate load off the generator's taper. Narrowing the SW_L buffer alone gave
+    57.96 mW but raised core_skew from 0.13 to 2.6-3.3 ps: GL rose later than GR, and the skew rows judge
+    both banks about one mean; with both buffers at the same ratio core_skew is 0.07-0.18 ps. Figures
+    (extracted core, signoff sim): 56.37 mW and gain 6.31 dB at 1.0 GHz tt; rejection 21.57 dB at ss_hot
+    (22.48 dB before), S11 -9.0 dB there; lo at tt 0.034 % and 0.47 ps.
+35. The project row lo_duty_spread_mm_ss_cold (lo_mm, 30 samples at ss_cold, 1 %) missed: 0.125-1.317 %, 2
+    of 30 above. Cause: the splitter. The pattern is even against odd paths (worst sample: 25.97, 24.73,
+    25.92, 24.81 %), i.e. CLK's duty at 2 f_LO: in that sample CLK is high 249.1 ps and CLKB 236.6 ps
+    (246.1 and 240.3 ps without mismatch), while the paths' own NAND, taper and buffer mismatch adds
+    about 0.1 %. Attempt 1: every splitter device (replica, A1-A4, B1-B3, BD, X1, X2) twice as wide: worst
+    1.222 % (1 of 30 above) and 3.4 mW more at tt (lo bench 51.2 against 47.8 mW), which the power row
+    can't carry; not kept.
+36. Attempt 2 on note 35: a duty correction loop in lna_logen. The sense is the LO pulses themselves: SP, the
+    mean of LO1, LO3, lp0 and lp2, against SN, the mean of LO0, LO2, lp1 and lp3 (each path at both of its
+    taper nodes, so both inputs sit at VDD/2; 18 mV per % of even-against-odd duty), through two RC poles
+    into a 5-transistor OTA whose output VC, on a 62 fF integrator with 180 kohm in series, starves a
+    pull-down beside A2 and one beside B2. The loop trims drive strength and never a DC level on XIN: with
+    the clock stopped VC only goes to a rail. Failures on the way: sensing the CLK/CLKB averages left 0.5 %
+    at ss_cold (CLK's average is not the NAND's pulse width); LO0-LO3 alone put the OTA inputs at 0.75 VDD,
+    where its mirror node fell onto the tail; a pfet in the trim was off above VC 0.8 V at ss_cold and
+    stuck the loop; the start-up excursion (package ringing, 33 mV of XIN drift) ran VC to 1.4-1.6 V and
+    left 16 of 30 samples out at 30 ns, mended by starting VC at 0.17 VDD (the integrator split 4:1 to the
+    rails) and the 180 kohm proportional path. Figures (extracted core of note 34, signoff sim): lo duty
+    spread 0.274, 0.367, 0.440 and 0.230 % and skew 0.35, 0.71, 0.45 and 0.74 ps at tt, ss_hot, ss_cold and
+    ff_cold; lo_mm at ss_cold 0.078-0.860 % and 0.38-1.99 ps (30 samples, met); lo_stop at ss_hot 0.012 mV,
+    0.36 mA, restart 2.29 ns; 0.32 mW more at tt. Four times the first filter capacitor changed nothing
+    (0.294 and 0.443 % at tt and ss_cold): the residual even-against-odd duty is not ripple. Attempt 3:
+    the OTA's input pair and mirror at L = 1 um (about twice its gain) gave 0.331 and 0.449 %, and at twice
+    the width as well 0.382 and 0.447 %: nor is it the loop's gain. What is left is the gap between the
+    sensed taper-node averages and the switch-gate duties; the cell keeps the L = 0.5 um OTA.
+
+## Sweeps (outside CI; extracted core, the cells of notes 33 and 34, the LO before note 36)
+37. VSW (`make vsw-sweep`, tone bench, tt and ss_hot): rejection falls about 0.8 dB for each 50 mV of VSW
+    while the gain rises 0.35-0.45 dB; at ss_hot 21.57, 20.86, 20.09 and 19.25 dB at 0.30, 0.35, 0.40 and
+    0.45 V (26.77-24.43 dB at tt), S11 -9.0 dB at ss_hot throughout, dc_out within 4 mV, drift below 0.7 mV.
+    VSW = 0.30 V, the bottom of the range, keeps the most rejection margin; 0.45 V misses the row at ss_hot.
+38. Passband (`make passband-sweep`, twelve -50 dBm tones a side, tt and ss_hot): gain 6.80 and 6.77 dB at
+    +5 MHz, -3 dB edges at -10.4/+11.1 MHz (tt) and -8.9/+9.6 MHz (ss_hot); notches 26.8 and 23.6 dB below
+    the peak at -40 and +40 MHz at tt, 21.5 and 22.5 dB at ss_hot. The edges meet the input-node budget of
+    +/-8 MHz at both corners.
+
+## Crossings and whole-LNA start-up (outside CI)
+39. Crossings (`make crossings`: ss devices at -40 C and 1.89 V; ff at 85 C and 1.71 V; ss devices with res
+    and cap low at 85 C and 1.71 V; ff devices with res and cap high at -40 C and 1.89 V; extracted core).
+    gm, loop and startup: gm_budget 97.7-123.1 mS, loop_pm 117-133 deg, bias_start 2.0-3.1 us. tone (the
+    final cells): rejection 21.19 dB at the worst (ss devices, passives low) and 24.1-27.9 dB elsewhere,
+    gain 6.07-7.55 dB, S11 -9.9 dB at the worst, dc_out 10.3 mV at the most, drift 2.6 mV at the most;
+    every row met.
+    lo: with the LO before note 36 the systematic duty spread was 0.607 % at ff, 85 C, 1.71 V (0.5 %
+    budget; review table R4-3); with the duty correction loop 0.232-0.318 % and skew 0.25-0.97 ps at the
+    four crossings, lo_start at most 12.5 ns.
+40. Whole-LNA start-up (`make startup-lna`; schematic of every block, lna_logen before note 36): both board
+    supplies ramp over 1 us, IBIAS from a resistor-referenced PMOS mirror on the board supply (186 uA at
+    tt, 132 uA at ss_cold once settled), the clock running from t = 0 and no `.ic`. RFIN, RFOUT and the
+    eight baseband nodes are within 5 mV of their settled values (one-LO-period averages) after 4.04 us at
+    tt and 3.97 us at ss_cold; the last 1 us holds within 0.05 mV; RFOUT settles 11.4 mV below VSW. Each
+    corner took about 77 min of CPU, so the run stays out of CI; bias_start, the locked row, is shown on
+    lna_dcloop with lna_gm (startup bench).

@@ -6,3 +6,7 @@ Small inputs for the measure tests, written by the project.
 - `ngspice/`: two decks with answers computed by hand in their comments (`loop.sp`, `startup.sp`) and the
   wrdata files ngspice 45 wrote from them (`cd tests/cases/ngspice && ngspice -b loop.sp`, the same for
   `startup.sp`), so that the reader is tested on ngspice's own output format.
+- `sweep_vsw.log`, `sweep_vsw_failed.log`, `sweep_passband.log`: hand-written lines in the form that
+  `signoff sim` prints for each run (`bench corner param=value: figure=value, ...`), for the table modes of
+  `measure.sweep`. The passband case holds the gain 8 - 0.08 |offset - 5 MHz| dB with -14 dB at -40 MHz and
+  -12 dB at +40 MHz, whose edges and notch depths the test states.
