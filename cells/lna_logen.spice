@@ -49,7 +49,7 @@ XRFP0 lp0 sp1 VSS sky130_fd_pr__res_high_po w=0.35 l=90 $ ~100 k each: 65 uW for
 XRFP1 LO1 sp1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
 XRFP2 lp2 sp1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
 XRFP3 LO3 sp1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
-XCFP1 sp1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12.5 fF, 0.35 ns
+XCFP1 sp1 VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12.5 fF, 0.3 ns with the four inputs
 XRFP4 sp1 SP VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ 10 k into 25 fF and the OTA gate: 0.6 ns
 XCFP2 SP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XRFN0 LO0 sn1 VSS sky130_fd_pr__res_high_po w=0.35 l=90
@@ -68,7 +68,7 @@ XOMA om om VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.
 XOMB VC om VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 XRVZ VC vcz VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ 180 k: proportional path; tracks the start-up drift by 25 ns at ss_cold
 XCVL vcz VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ integrator, 62 fF in all; split 4:1 to the rails so that VC comes up
-XCVH vcz VDD sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ at 0.17 VDD: the start-up duty error then lifts it to its point, not past
+XCVH vcz VDD sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ near VDD/5: the start-up duty error then lifts it to its point, not past
 * DIVIDER CLOCK
 * CKD = D2(D1(XIN)) leads CLK by two stages
 XD1N ckd1 XIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -5,14 +5,16 @@ smallest..largest), whether the limit is met, and which view of lna_core the row
     python3 doc/results_table.py [build/signoff/kulan_notch]  > table.md
 
 Reads spec/values.csv of the run and the limits from signoff/kulan_notch.toml with its included file.
-The lna_core column follows the bench's deck and the files it includes: "extracted" where they reach
-cells/lna_core.spice or cells/kulan_notch.spice (which holds lna_core) and the configuration gives
-lna_core a layout, "schematic" where they reach it without one, "none" where the bench holds no
-lna_core; blank for a bench the configuration lacks. The other blocks are always schematics.
-Fails (exit 1) on a missing file, column or row, or a value that is not a number.
+The lna_core column is read from the netlists that signoff wrote for the run (spec/<bench>/<corner>/
+cells.spice): "extracted" where they hold lna_core's extraction, "schematic" where they hold its
+schematic, "none" where the bench holds no lna_core; blank for a bench the run did not simulate. The
+other blocks are always schematics.
+Fails (exit 1) on a missing file, column or row, a value that is not a number, or a bench whose runs
+hold lna_core in different views.
 """
 import csv
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -29,30 +31,29 @@ def specs(config="signoff/kulan_notch.toml"):
     return rows
 
 
-def includes(deck, seen=None):
-    """The deck and every file it reaches through .include or .inc lines, as resolved paths."""
-    seen = set() if seen is None else seen
-    deck = deck.resolve()
-    if deck in seen:
-        return seen
-    if not deck.is_file():
-        raise SystemExit(f"results_table: {deck} is missing")
-    seen.add(deck)
-    for line in deck.read_text().splitlines():
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].lower() in (".include", ".inc"):
-            includes(deck.parent / tok[1].strip("'\""), seen)
-    return seen
+def core_view(cells):
+    """The view of lna_core in one run's netlist (signoff's cells.spice): "extracted" where signoff put an
+    extraction in, "schematic" where it put the schematic, "none" where the run holds no lna_core."""
+    text = cells.read_text()
+    if "* lna_core, extracted" in text:
+        return "extracted"
+    return "schematic" if re.search(r"^\.subckt lna_core\s", text, re.M | re.I) else "none"
 
 
-def core_views(config, root):
-    """{bench name: "extracted" | "schematic" | "none"} for every [[bench]] of the configuration."""
-    drawn = any(c.get("name") == "lna_core" and "layout" in c for c in config.get("cell", []))
+def core_views(run):
+    """{bench: view} for every bench folder of the run (spec/<bench>/<corner>/cells.spice). Fails where a
+    run folder has no cells.spice, or where one bench's runs disagree."""
     out = {}
-    for bench in config.get("bench", []):
-        names = {p.name for p in includes(root / bench["deck"])}
-        holds = bool(names & {"lna_core.spice", "kulan_notch.spice"})
-        out[bench["name"]] = ("extracted" if drawn else "schematic") if holds else "none"
+    for bench in sorted(p for p in (Path(run) / "spec").iterdir() if p.is_dir()):
+        found = set()
+        for folder in sorted(p for p in bench.iterdir() if p.is_dir()):
+            cells = folder / "cells.spice"
+            if not cells.is_file():
+                raise SystemExit(f"results_table: {cells} is missing")
+            found.add(core_view(cells))
+        if len(found) != 1:
+            raise SystemExit(f"results_table: the runs of bench {bench.name} hold lna_core as {sorted(found) or 'nothing'}")
+        out[bench.name] = found.pop()
     return out
 
 
@@ -114,9 +115,7 @@ def table(rows, vals, views=None):
 
 def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/kulan_notch"
-    config = "signoff/kulan_notch.toml"
-    views = core_views(tomllib.loads(Path(config).read_text()), Path("."))
-    print(table(specs(config), values(run), views))
+    print(table(specs(), values(run), core_views(run)))
     return 0
 
 

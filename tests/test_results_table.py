@@ -33,31 +33,38 @@ def test_known_table(tmp_path):
     assert lines[5].endswith("| not measured |")
 
 
-def decks(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "cells" / "lna_core.spice").write_text("* core\n")
-    (tmp_path / "cells" / "lna_gm.spice").write_text("* gm\n")
-    (tmp_path / "benches" / "dut.inc").write_text(".include ../cells/lna_core.spice\n")
-    (tmp_path / "benches" / "lo.sp").write_text("* lo\n.include dut.inc\n.end\n")
-    (tmp_path / "benches" / "gm.sp").write_text("* gm\n.include ../cells/lna_gm.spice\n.end\n")
-    return {"bench": [{"name": "lo", "deck": "benches/lo.sp"}, {"name": "gm", "deck": "benches/gm.sp"}]}
+def bench_runs(tmp_path, bench, texts):
+    """spec/<bench>/<corner>/cells.spice with the given texts, one run folder each."""
+    for k, text in enumerate(texts):
+        folder = tmp_path / "spec" / bench / f"corner_{k}"
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(text)
 
 
-def test_core_view_follows_includes(tmp_path):
-    config = decks(tmp_path)
-    assert rt.core_views(config, tmp_path) == {"lo": "schematic", "gm": "none"}
-    config["cell"] = [{"name": "lna_core", "layout": "build/layout/lna_core.gds"}]
-    assert rt.core_views(config, tmp_path) == {"lo": "extracted", "gm": "none"}
-    config["cell"] = [{"name": "lna_gm", "layout": "gm.gds"}]
-    assert rt.core_views(config, tmp_path)["lo"] == "schematic"
+EXTRACTED = "* The cells of bench lo\n* lna_core, extracted by the project\n* lna_core\n.subckt lna_core A B\n.ends\n"
+SCHEMATIC = "* The cells of bench lo\n* lna_core\n.subckt lna_core A B\n.ends\n"
+NONE = "* The cells of bench gm\n* lna_gm\n.subckt lna_gm A B\n.ends\n"
 
 
-def test_core_view_missing_include_fails(tmp_path):
-    config = decks(tmp_path)
-    (tmp_path / "benches" / "dut.inc").unlink()
+def test_core_view_from_the_run(tmp_path):
+    bench_runs(tmp_path, "tone", [EXTRACTED, EXTRACTED])
+    bench_runs(tmp_path, "lo", [SCHEMATIC])
+    bench_runs(tmp_path, "gm", [NONE, NONE])
+    assert rt.core_views(tmp_path) == {"gm": "none", "lo": "schematic", "tone": "extracted"}
+
+
+@pytest.mark.parametrize("texts", [[EXTRACTED, SCHEMATIC], [SCHEMATIC, EXTRACTED], [NONE, EXTRACTED]])
+def test_core_view_mixed_runs_fail(tmp_path, texts):
+    bench_runs(tmp_path, "tone", texts)
     with pytest.raises(SystemExit):
-        rt.core_views(config, tmp_path)
+        rt.core_views(tmp_path)
+
+
+def test_core_view_missing_netlist_fails(tmp_path):
+    bench_runs(tmp_path, "tone", [EXTRACTED])
+    (tmp_path / "spec" / "tone" / "corner_1").mkdir()
+    with pytest.raises(SystemExit):
+        rt.core_views(tmp_path)
 
 
 @pytest.mark.parametrize("text", ["gain,tt,eight,dB,schematic\n", "gain,tt,nan,dB,schematic\n"])

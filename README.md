@@ -30,7 +30,7 @@ extraction.
 |---|---|---|
 | `lna_gm` | `cells/lna_gm.spice` | inverter Gm (NMOS 400/0.2 um, PMOS 600/0.15 um), MIM gate coupling, res_high_po gate bias (2.5 kohm), R_F from OUT to IN (input match) |
 | `lna_dcloop` | `cells/lna_dcloop.spice` | VGN from IBIAS (200 uA), a 1/10 replica of the Gm pair held at VSW by a PMOS-input OTA driving VGP |
-| `lna_logen` | `cells/lna_logen.spice` | CLK2X receiver, CLK/CLKB splitter, TSPC divide-by-two with static outputs, four retiming NANDs, taper |
+| `lna_logen` | `cells/lna_logen.spice` | CLK2X receiver, CLK/CLKB splitter with a duty correction loop, TSPC divide-by-two with static outputs, four retiming NANDs, taper |
 | `lna_core` | `cells/lna_core.spice`, drawn by `layout/lna_core.py` | SW_L 0..3, SW_R 0..3 (nfet_01v8_lvt) and one last buffer per switch, each its own instance |
 | `lna_bbnet` | `cells/lna_bbnet.spice` | per path C_SH1, C_P, C_S, C_SH2 (cap_mim_m3_1, 0.36 mm^2 in all) |
 | `lna_decap` | `cells/lna_decap.spice` | thin-oxide NMOS decoupling on VDD and VDDLO |
@@ -65,7 +65,8 @@ on `signoff/lna_core.toml`) on this commit's cells, layout and benches, the run 
 **SIGNOFF OPEN** for kulan_notch (all that failed is on `signoff/pending`: the model's rows) and **SIGNOFF
 PASS** for lna_core. The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
 `python3 doc/results_table.py build/signoff/kulan_notch`. The column lna_core says which view of the
-switch core the row's bench simulates: `extracted` is Magic's capacitance-only extraction of the drawn core
+switch core the row's bench simulated, read from the netlists that signoff wrote for that run: `extracted`
+is Magic's capacitance-only extraction of the drawn core
 (fingers merged, `make layout-pex`) with every other block as its transistor schematic; `none` marks the
 benches that hold no lna_core (lna_gm and lna_dcloop alone, schematics). Where a row has an `at` sweep, the
 values are at f_LO = 0.7 / 1.0 GHz; mismatch runs use the kit's fixed seeds; the project's own rows (gm_budget
@@ -115,13 +116,14 @@ logic_retime_wrong_phase (kulan_notch.toml) by lo_skew_sys.
 Start-up: the locked row bias_start is shown on lna_dcloop with lna_gm (the `startup` bench, IBIAS at its
 full value while VDD ramps). The whole LNA from the supply ramp, with IBIAS from a PMOS mirror that rises
 with the supply, the clock running and no `.ic` (`make startup-lna`, schematic of every block) settles
-within 5 mV in 4.04 us at tt and 3.97 us at ss_cold (design notes 40); it takes about 77 min of CPU a corner
-and is not part of CI. The VSW sweep, the passband sweep and the crossings are in design notes 37-39.
+within 5 mV in 4.04 us at tt and 3.97 us at ss_cold (design notes 40, which name the cell versions of that
+run: the LO before its duty correction loop); it takes about 77 min of CPU a corner and is not part of CI. The VSW sweep, the passband sweep and the crossings are in design notes 37-39.
 
-Run time: `make signoff` took 23 min 49 s of wall time and 161 min of CPU on this 8-core machine
-(kulan_notch about 21.5 min, of which its spec rows 20 min and its fault 1.6 min; lna_core 2.5 min). `.ci/run` adds
-the package install and the unit tests (under a minute) and prints its CPU and wall time at the end. On a
-2-core machine the same CPU time gives about 85-90 min of wall time, within CI's 120 min.
+Run time: `make signoff` (which draws and extracts the core first) took 23 min 49 s of wall time and
+161 min of CPU on this 8-core machine (kulan_notch about 21.5 min, of which its spec rows 20 min and its
+fault 1.6 min; lna_core 2.5 min). `.ci/run` adds the package install and the unit tests, and prints its CPU
+and wall time at the end. On a 2-core machine the same CPU time gives about 85-90 min of wall time, within
+CI's 120 min.
 
 ## Commands
 

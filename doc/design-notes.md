@@ -193,7 +193,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     lo: with the LO before note 36 the systematic duty spread was 0.607 % at ff, 85 C, 1.71 V (0.5 %
     budget; review table R4-3); with the duty correction loop 0.232-0.318 % and skew 0.25-0.97 ps at the
     four crossings, lo_start at most 12.5 ns.
-40. Whole-LNA start-up (`make startup-lna`; schematic of every block, lna_logen before note 36): both board
+40. Whole-LNA start-up (`make startup-lna`; schematic of every block, lna_logen before note 36, and at
+    ss_cold the SW_R buffer pfet still at 160 um, the intermediate step of note 34): both board
     supplies ramp over 1 us, IBIAS from a resistor-referenced PMOS mirror on the board supply (186 uA at
     tt, 132 uA at ss_cold once settled), the clock running from t = 0 and no `.ic`. RFIN, RFOUT and the
     eight baseband nodes are within 5 mV of their settled values (one-LO-period averages) after 4.04 us at
