@@ -1,6 +1,6 @@
 # kulan-notch: the main job, the tests and sign-off.
 #   make demo                      the tone bench at tt: gain, rejection and S11 of the whole LNA (schematic)
-#   make test                      unit tests of measure/, then signoff run on every configuration in signoff/
+#   make test                      unit tests of measure/, model/ and doc/, and signoff run on every configuration in signoff/
 #   make sim BENCH=lo CORNER=tt    one bench at one corner while designing (no mismatch samples)
 #   make signoff                   signoff run on every configuration in signoff/
 #   make layout                    the drawn core, build/layout/lna_core.gds (klayout.db)
@@ -36,10 +36,18 @@ layout-pex: layout
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/lna_core.gds doc/layout_lna_core.png
 
-signoff: layout-pex
-	@set -e; for c in $(CONFIGS); do echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
+# The configurations run side by side (lna_core's checks are short and mostly one thread each), and the
+# unit tests beside them; each one's output is printed whole when it ends.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
 
-test: unit signoff
+signoff: layout-pex
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
+
+signoff-run-%:
+	@echo "== $(SIGNOFF) run signoff/$*.toml"; $(SIGNOFF) run signoff/$*.toml
+
+test: layout-pex
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words unit $(CONFIGS)) unit $(SIGNOFF_RUNS)
 
 clean:
 	rm -rf build
@@ -76,3 +84,26 @@ passband-sweep:
 crossings:
 	@mkdir -p $(OUT)
 	$(SIGNOFF) sim $(CROSSINGS) gm loop startup lo tone --corner $(CROSSING_CORNERS) $(VIEW) --samples 0 -j $(JOBS) --out $(OUT)/crossings > $(OUT)/crossings.log; status=$$?; cat $(OUT)/crossings.log; exit $$status
+
+# ---- datasheet curves, outside CI (signoff sim; logs and runs in $(OUT)/datasheet/, plots in doc/plots/) ----
+#   make datasheet-sweeps   the passband deck on the LNA and on its switched-C copy (lpkg, rpkg shorted, as
+#                           the swc bench), f_LO 0.9 GHz; the tone bench at f_LO 0.7-1.0 GHz; all at tt and
+#                           ss_hot; the band bench at f_LO 1.0 GHz, tt (power split). 23 whole-LNA runs.
+#   make datasheet-plots    doc/plots/*.png and doc/plots/README.md from those logs (doc/plot_datasheet.py)
+# signoff sim also exits 1 where a row misses its limit at a point off the specification, so its status is
+# not the test: doc/plot_datasheet.py check fails when a run is missing, failed or lacks a figure.
+DS     := $(OUT)/datasheet
+DS_FLO := 0.7e9,0.75e9,0.8e9,0.85e9,0.9e9,0.95e9,1.0e9
+
+.PHONY: datasheet-sweeps datasheet-plots
+
+datasheet-sweeps:
+	@mkdir -p $(DS)
+	-$(SIGNOFF) sim $(CROSSINGS) passband --corner tt,ss_hot $(VIEW) --samples 0 --at side=-1,1 -j $(JOBS) --out $(DS)/passband_lc > $(DS)/passband_lc.log
+	-$(SIGNOFF) sim $(CROSSINGS) passband --corner tt,ss_hot $(VIEW) --samples 0 --at side=-1,1 --at lpkg=1e-12 --at rpkg=1e-3 -j $(JOBS) --out $(DS)/passband_sc > $(DS)/passband_sc.log
+	-$(SIGNOFF) sim signoff/kulan_notch.toml tone --corner tt,ss_hot $(VIEW) --samples 0 --at flo=$(DS_FLO) -j $(JOBS) --out $(DS)/tone_flo > $(DS)/tone_flo.log
+	-$(SIGNOFF) sim signoff/kulan_notch.toml band --corner tt $(VIEW) --samples 0 --at flo=1.0e9 -j $(JOBS) --out $(DS)/band_power > $(DS)/band_power.log
+	$(PYTHON) doc/plot_datasheet.py check $(DS)
+
+datasheet-plots:
+	$(PYTHON) doc/plot_datasheet.py plot $(DS) doc/plots

@@ -43,7 +43,7 @@ VBB2 bb2 0 {vswv}
 VBB3 bb3 0 {vswv}
 * short-circuit output current for gm: an AC short (1 uF) at RFOUT through the 0 V sense source.
 * gm_ms is the whole cell's |i_sc / v(RFIN)|: it includes the gate coupling and R_F's feed-forward current
-* (about -1/R_F = -1.8 mS), so it reads a little below the transistors' own gm.
+* (about -1/R_F = -2.3 mS at tt), so it reads a little below the transistors' own gm.
 CSC rfout sc 1u
 VSC sc 0 0
 

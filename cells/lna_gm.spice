@@ -19,5 +19,5 @@ XRN VGN GN VSS sky130_fd_pr__res_high_po w=1 l=7.5
 XRP VGP GP VSS sky130_fd_pr__res_high_po w=1 l=7.5
 
 * INPUT MATCH
-XRF OUT IN VSS sky130_fd_pr__res_high_po w=4 l=4.2 $ R_F ~550 ohm
+XRF OUT IN VSS sky130_fd_pr__res_high_po w=4 l=4.2 $ R_F 444 ohm at tt, 373-517 ohm over the corners
 .ends lna_gm

@@ -122,13 +122,41 @@ def test_window_not_covered_or_not_coherent(tmp_path, measure):
     assert code == 1 and fig == {} and "integer" in err
 
 
+BAND_LOG = """Initial Transient Solution
+band_ivdd           =  -1.10000e-02 from=  2.00000e-07 to=  4.00000e-07
+band_ivddlo         =  -2.00000e-02 from=  2.00000e-07 to=  4.00000e-07
+band_vdd            =  1.80000e+00 from=  2.00000e-07 to=  4.00000e-07
+power_mw = 5.58000e+01
+"""
+
+
 def test_band_needs_flo(tmp_path, measure):
+    (tmp_path / "run.log").write_text(BAND_LOG)
     write_dat(tmp_path / "band.dat", record(flo=0.7e9, rej=False, g_sig=2.0))
     code, fig, err = measure("band", "--dir", tmp_path)
     assert code == 1 and fig == {} and "LO frequency" in err
     code, fig, _ = measure("band", "--dir", tmp_path, "--flo", "0.7e9")
-    assert code == 0 and set(fig) == {"gain_db", "s11_db", "dc_out_mv", "drift_mv"}
+    assert code == 0 and set(fig) == {"gain_db", "s11_db", "dc_out_mv", "drift_mv", "power_gm_mw", "power_lo_mw"}
     assert fig["gain_db"] == pytest.approx(6.02, abs=0.02)
+
+
+def test_band_power_split(tmp_path, measure):
+    (tmp_path / "run.log").write_text(BAND_LOG)
+    write_dat(tmp_path / "band.dat", record(flo=1.0e9, rej=False))
+    code, fig, _ = measure("band", "--dir", tmp_path, "--flo", "1.0e9")
+    assert code == 0
+    assert fig["power_gm_mw"] == pytest.approx(19.8) and fig["power_lo_mw"] == pytest.approx(36.0)   # 11, 20 mA x 1.8 V
+    assert fig["power_gm_mw"] + fig["power_lo_mw"] == pytest.approx(55.8)                           # the deck's power_mw
+
+
+@pytest.mark.parametrize("spoil", [lambda s: s.replace("band_ivddlo ", "band_ivddlx "),
+                                   lambda s: s.replace("1.80000e+00", "nan"),
+                                   lambda s: s + "band_vdd = 1.8\n"])
+def test_band_power_missing_or_garbled_measure_fails(tmp_path, measure, spoil):
+    (tmp_path / "run.log").write_text(spoil(BAND_LOG))
+    write_dat(tmp_path / "band.dat", record(flo=1.0e9, rej=False))
+    code, fig, err = measure("band", "--dir", tmp_path, "--flo", "1.0e9")
+    assert code == 1 and fig == {} and ("band_" in err)
 
 
 @pytest.mark.parametrize("drifting", ["block_ref.dat", "block_blk.dat"])

@@ -12,7 +12,7 @@ extraction.
 ## Block diagram
 
 ```
- 50 ohm --[match: 10 nH shunt, 100 pF series]-- RFIN --+---[ lna_gm: inverter Gm, R_F 550 ohm ]---+-- RFOUT --[DC block]-- 50 ohm
+ 50 ohm --[match: 10 nH shunt, 100 pF series]-- RFIN --+---[ lna_gm: inverter Gm, R_F 444 ohm ]---+-- RFOUT --[DC block]-- 50 ohm
                                           RB to VSW   |     ^ VGN (IBIAS mirror)  ^ VGP (DC loop)  |
                                                       +--[SW_L k]-- BBLk --C_SH1k (36.4 pF)-- LSHk --(package 396 nH, Q 20)-- VSS
                                                       |              |-- C_Pk (40 pF) -- VSS

@@ -201,3 +201,39 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     tt and 3.97 us at ss_cold; the last 1 us holds within 0.05 mV; RFOUT settles 11.4 mV below VSW. Each
     corner took about 77 min of CPU, so the run stays out of CI; bias_start, the locked row, is shown on
     lna_dcloop with lna_gm (startup bench).
+
+## Model (`model/`, the `model` bench; block parameters from the extracted core and the schematics of the others)
+41. The first periodically time-varying nodal solution, 24 sidebands, read |Z| at the switch node 2.5 %
+    low against trapezoidal integration of the same circuit in time (four paths, 30 ps edges, 40 pF, 2 pF
+    and 1 kohm at the shared node; a scratch script). Cause: the sidebands truncate the steps that each
+    switch's edges put on the shared node. Fix: 40 sidebands in the bench; at 48 the two agree within
+    0.15 % (the unit test holds them to 1 %).
+42. R_F is 444 ohm at tt (373-517 ohm over the corners), where the cell's comment and the README said
+    about 550 ohm since the first cut. The gm block's `.noise` (4kT over R_F's share) and an operating-point
+    check of the resistor agree within 0.1 ohm. Only the comments were wrong: every figure was measured on
+    the cell as it is. Fix: the comments.
+43. The Gm's noise split with 1 ohm shorts at IN and OUT gave R_F about 20 % too much, because gm times
+    1 ohm is not small. Fix: 1 mohm noiseless shorts (ngspice's `noisy=0`).
+44. The core's capacitance with path 0 on read 84 fF one way and 207 fF the other between the on switch's
+    own pins: next to 0.69 S of conductance Im(Y) is no capacitance. Fix: the model keeps the off state's
+    coupling between those two pins and lets the switch's conductance carry the rest; the on state's other
+    changes are turned to each path in turn and averaged.
+45. The symmetry check of the core's capacitance matrix failed at ss_hot with a 1 % bound: RFIN-BBL0 reads
+    102 fF one way and 86 fF the other (the transistor model's charge partition). Fix: the check allows 5 %
+    of the entry plus 3 % of sqrt(Cii Cjj).
+46. The first model run refused the switch's conductance curve: the off state reads a few nS below zero
+    (it is the difference of two currents). Fix: values below zero within 1e-6 of the on conductance are
+    taken as zero; anything larger still fails.
+
+## Datasheet sweeps (`make datasheet-sweeps`; extracted core, the cells of this tree)
+47. S11 at f_LO 1.0 GHz is -7.29 dB at ss_hot (-8.79 dB at tt), and -8.05 dB at 0.95 GHz at ss_hot, on
+    the bench's fixed match (10 nH shunt, 100 pF series); from 0.7 to 0.9 GHz it is -8.96 dB or better at
+    both corners. The specification's s11 row is at f_LO 0.9 GHz and is met at every corner. Cause: the
+    match resonates below the band (S11 -20.9 dB at 0.7 GHz, tt), so the upper band edge sees the input
+    capacitance untuned. Not mended here: the match belongs to the board, and a smaller shunt inductor
+    would move every RF figure of the sign-off run. Listed in `signoff/pending` (s11_band_edge).
+48. The notch is narrow: 40 MHz below f_LO the switched-LC LNA rejects 26.6 dB at tt against 18.0 dB for
+    its switched-C copy, but from 50 to 60 MHz below f_LO it rejects 10.8-14.5 dB, less than the copy's
+    19.9-23.5 dB (at +40 MHz 23.5 dB against 15.8 dB). The series resonance of C_SH1 and the package
+    inductor is a short only near 40 MHz and an inductive branch above it. No row of the specification
+    covers offsets other than -40 MHz; the datasheet's rejection curve shows it.

@@ -1,0 +1,181 @@
+# kulan-notch datasheet
+
+kulan-notch is a receive low-noise amplifier IP for the FDD-LTE low bands (f_LO 0.7-1.0 GHz) in SKY130,
+with 1.8 V devices and MIM capacitors. It is a gain-boosted 4-path N-path LNA with a complementary inverter
+Gm, built after "A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE Self-Interference at >= 40 MHz
+Offset" (Sections II-A to II-C). Each path's input-side baseband capacitor has an in-package inductor in
+series, so the LNA passes a narrow band around f_LO and has a notch at f_LO - 40 MHz, where the transmitter's
+leakage sits.
+
+## How it works
+
+- Gm (`lna_gm`): an inverter, NMOS 400/0.2 um and PMOS 600/0.15 um, from RFIN to RFOUT; the feedback
+  resistor R_F (444 ohm at tt, 373-517 ohm over the corners) sets the input match.
+- N-path: four paths driven by 25 % LO pulses T/4 apart. SW_L k samples RFIN onto BBL k, SW_R k samples
+  RFOUT onto BBR k, and C_S (5.5 pF) joins the two, so the Gm's gain multiplies it (gain boosting). In band
+  the baseband capacitors look open and the Gm sees the source; out of band they short RFIN.
+- Notch: C_SH1 (36.4 pF) at each BBL k runs through pin LSH k to a package inductor (396 nH, Q 20), in
+  series resonance at 40 MHz. The switches move that short to f_LO +/- 40 MHz at RFIN.
+- LO (`lna_logen`, last buffers in `lna_core`): CLK2X at 2 f_LO, AC-coupled, divided by two and retimed into
+  four pulses, with a duty correction loop; all of it on its own supply pin VDDLO.
+- Bias (`lna_dcloop`): VGN from IBIAS, and VGP from a 1/10 replica of the Gm held at VSW by an OTA; the
+  main Gm follows the replica open loop, so RFOUT's DC sits near VSW (DR7).
+
+## Pins
+
+| pin | what |
+|---|---|
+| RFIN | RF input; DC at VSW through RB (10 kohm) inside |
+| RFOUT | RF output; DC within 100 mV of VSW; AC-couple the next stage |
+| CLK2X | clock at 2 f_LO, rail to rail; AC-coupled inside |
+| IBIAS | bias current into the pin, 200 uA |
+| VSW | switch bias, 0.30 V, from a low impedance (about 1 ohm): RB returns the Gm's DC current into it while the replica loop takes it as its reference |
+| VBN, VBP | Gm body biases: VSS and VDD |
+| LSH0..LSH3 | to the four in-package inductors (396 nH, Q 20 at 40 MHz), each to VSS |
+| VDD | supply of the Gm and its bias loop, 1.8 V +/- 5 % |
+| VDDLO | supply of the LO generator and the last buffers, 1.8 V +/- 5 %; a pin of its own, so the LO's edge currents stay off VDD |
+| VSS | ground, the exposed paddle |
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| f_LO | 0.7-1.0 GHz (CLK2X 1.4-2.0 GHz) |
+| supplies VDD, VDDLO | 1.71-1.89 V |
+| temperature | -40 to 85 C |
+| IBIAS, VSW | 200 uA, 0.30 V |
+| source and load | 50 ohm; input match off chip: 10 nH shunt, 100 pF series (the bench's) |
+
+The figures below are at the bench of `benches/lna_bench.inc` and `benches/package.inc`: the match above,
+0.3 pF and 0.2 pF pads, a DC block and 50 ohm at RFOUT, 1 nH and 0.3 ohm on each supply pin, VSW 0.30 V
+behind 1 ohm, CLK2X with 50 ps edges behind 100 ohm. Corners of the locked limits file:
+
+| corner | devices | supply | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_hot | ss | 1.71 V | 85 C | high |
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_cold | ff | 1.89 V | -40 C | low |
+
+## Results by corner
+
+From the run of `make signoff` that the README's Results section describes (`signoff run
+signoff/kulan_notch.toml`, SIGNOFF OPEN with only the model's rows open), as the README's table gives
+them. Every whole-LNA row ran Magic's capacitance-only extraction of the drawn lna_core with every other
+block as its transistor schematic; the lna_core column says so. Gain is from the available source voltage
+to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 1.0 GHz; otherwise f_LO is
+0.9 GHz. Mismatch runs use the kit's fixed seeds.
+
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_0p9 | tone.gain_db | >= 5 dB | 6.835 | 6.799 | 8.017 | 6.723 |  | extracted | met |
+| gain_band | band.gain_db | >= 5 dB | 7.684 / 6.346 | 7.667 / 6.346 | 8.887 / 7.552 | 7.522 / 6.273 |  | extracted | met |
+| rejection | tone.rej_db | >= 20 dB | 26.64 | 21.46 | 23.81 | 25.25 |  | extracted | met |
+| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 26.5..26.9 (8 samples) | extracted | met |
+| lc_advantage | swc.advantage_db | >= 3 dB | 8.685 |  |  |  |  | extracted | met |
+| blocker | block.gain_drop_db | <= 1 dB | 0.05391 | 0.1022 | 0.055 | 0.05888 |  | extracted | met |
+| s11 | tone.s11_db | <= -8 dB | -10.75 | -8.963 | -9.548 | -11.65 |  | extracted | met |
+| power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
+| nf | model.nf_db | <= 8 dB |  |  |  |  |  |  | not measured |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm |  |  |  |  |  |  | not measured (stretch) |
+| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08932..0.5122 (30 samples) | extracted | met |
+| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.4067..2.077 (30 samples) | extracted | met |
+| bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none | met |
+| lo_start | lo.start_ns | <= 20 ns | 11.14 | 12.47 | 12.69 | 7.82 |  | extracted | met |
+| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.862 | 1.768 | -1.165 | 6.638 |  | extracted | met |
+| clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
+| clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.289 |  |  |  | extracted | met |
+
+- rejection is the gain at f_LO + 5 MHz less the gain at f_LO - 40 MHz (two -40 dBm tones); blocker is the
+  in-band gain drop under a -5 dBm tone at f_LO - 40 MHz.
+- lc_advantage: the rejection less that of the switched-C copy (package inductors shorted, every capacitor
+  kept).
+- bias_start is lna_dcloop with lna_gm alone (`none`: no lna_core in the bench). The README holds every row,
+  the project's own included.
+
+## Curves
+
+All three come from one run of `make datasheet-sweeps` (23 whole-LNA runs of `signoff sim`, logs in
+`$(OUT)/datasheet/`) on this tree's cells, benches and extracted core, drawn by `make datasheet-plots`
+(`doc/plot_datasheet.py`). Every run held the extracted lna_core with the other blocks as schematics.
+`doc/plots/README.md`, written by the generator, lists each plot's run and the figures below.
+
+### Gain and rejection against the RF offset
+
+![gain against offset](plots/passband_gain.png)
+
+![rejection against offset](plots/passband_rejection.png)
+
+The passband deck (`benches/sweep_passband.sp`, bench `passband` of
+`signoff/crossings/kulan_notch_crossings.toml`): f_LO 0.9 GHz, twelve -50 dBm tones at 5 to 60 MHz on one
+side of f_LO a run, tt and ss_hot. The switched-C copy is the same deck with `--at lpkg=1e-12 --at
+rpkg=1e-3`, as the swc bench does. Rejection at an offset is the gain at +5 MHz less the gain there.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| switched-LC: gain at +5 MHz | 6.84 dB | 6.80 dB |
+| switched-LC: -3 dB edges | -10.3 / +11.1 MHz | -8.9 / +9.6 MHz |
+| switched-LC: rejection at -40 MHz | 26.63 dB | 21.41 dB |
+| switched-LC: rejection at +40 MHz | 23.52 dB | 22.42 dB |
+| switched-C copy: gain at +5 MHz | 6.79 dB | 6.77 dB |
+| switched-C copy: rejection at -40 MHz | 17.96 dB | 17.96 dB |
+| switched-LC less switched-C at -40 MHz | 8.67 dB | 3.46 dB |
+
+- The passband is nearly the same in both (edges within 0.4 MHz). The notch adds 8.7 dB of rejection at
+  -40 MHz at tt. At ss_hot it is shallower and flat (21.4 dB at both -35 and -40 MHz) and adds 3.5 dB;
+  review finding DR1 names the causes, the switch resistance at 85 C and 1.71 V and the cap-high corner,
+  which puts the resonance at 39.7 MHz.
+- Past the notch the gain comes back up: at -50 to -60 MHz the switched-LC rejection is 10.8-14.5 dB, below
+  the copy's 19.9-23.5 dB. The protection is a notch around f_LO +/- 40 MHz, not a wider stop band.
+- The tt rejection at -40 MHz (26.63 dB, -50 dBm tones) agrees with the tone bench's 26.64 dB (-40 dBm),
+  and the tt difference with the swc bench's lc_advantage, 8.685 dB.
+
+### Gain and rejection against f_LO
+
+![gain and rejection against f_LO](plots/flo_sweep.png)
+
+The tone bench (`benches/tone.sp`) with `--at flo=0.7e9,...,1.0e9`: -40 dBm tones at f_LO + 5 MHz and
+f_LO - 40 MHz, tt and ss_hot.
+
+| f_LO | gain at +5 MHz, tt / ss_hot | rejection at -40 MHz, tt / ss_hot | S11, tt / ss_hot |
+|---|---|---|---|
+| 0.70 GHz | 7.68 / 7.67 dB | 28.08 / 22.93 dB | -20.88 / -16.22 dB |
+| 0.85 GHz | 7.07 / 7.03 dB | 27.04 / 21.89 dB | -12.12 / -10.11 dB |
+| 1.00 GHz | 6.35 / 6.35 dB | 25.80 / 20.47 dB | -8.79 / -7.29 dB |
+
+- Gain falls about 1.3 dB and rejection about 2.3-2.5 dB from 0.7 to 1.0 GHz, the same at both corners;
+  rejection stays above 20 dB over the band at ss_hot, with 0.47 dB to spare at 1.0 GHz.
+- S11 worsens with f_LO on the bench's fixed match (10 nH shunt, 100 pF series): -7.29 dB at 1.0 GHz,
+  ss_hot, above the -8 dB that the s11 row holds at 0.9 GHz (-8.05 dB at 0.95 GHz). The s11 row is judged
+  at 0.9 GHz only (-10.75 / -8.96 dB at tt / ss_hot).
+
+## Power split
+
+The band bench at f_LO 1.0 GHz, tt, from `make datasheet-sweeps` (extracted lna_core). `measure.band`
+splits the deck's power_mw by pin from the deck's own measures (mean current of each board supply over
+200-400 ns, times the board voltage):
+
+| supply pin | what it feeds | power |
+|---|---|---|
+| VDD | Gm and its bias loop | 12.84 mW |
+| VDDLO | LO generator and the last buffers | 43.87 mW |
+| total | the row power (<= 60 mW) | 56.71 mW |
+
+The LO side (the generator and the last buffers that switch the gates of SW_L and SW_R at f_LO) takes
+77 % of the supply power. Review finding DR4 (`doc/design_review.rst`) is this budget: its fix, the last
+buffers' pfets at 3.75 times their nfet (design notes 34), keeps the total at 56.71 mW, the same as the
+row power in the signoff run.
+
+## Layout
+
+![lna_core layout](layout_lna_core.png)
+
+The drawn switch core `lna_core` (`layout/lna_core.py`, plotted by `make layout-png`): 117.4 x 70.0 um, the
+eight switches (SW_L 600/0.15 um, SW_R 200/0.15 um, nfet_01v8_lvt) with one last buffer each. From
+`signoff run signoff/lna_core.toml` (SIGNOFF PASS, the README's run): DRC clean in KLayout's and Magic's
+decks, LVS matched, core_skew 0.109 / 0.130 / 0.179 / 0.073 ps at tt / ss_hot / ss_cold / ff_cold (limit
+5 ps). The other blocks are not drawn; every figure above simulates this core's extraction.
+
+## Model
+
+The model's figures (nf, oob_iip3, model_agreement) are given by the model bench.
