@@ -40,7 +40,8 @@ or upkeep.
      - medium
      - Last buffers sized per switch, their pfets 3.75 times the nfet (design notes 34); the power row holds
        at 1.0 GHz on the extracted core.
-     - ``band`` at 1.0 GHz, tt (row power); ``lo`` prints power_lo_mw
+     - ``band`` at 1.0 GHz, tt (row power), which also prints the split by pin (power_gm_mw, power_lo_mw);
+       the datasheet's power split (``make datasheet-sweeps``: 12.84 mW on VDD, 43.87 mW on VDDLO)
    * - DR5
      - Duty and skew fail before any mismatch when a pulse's two edges come from different latches.
      - high
@@ -71,18 +72,24 @@ or upkeep.
    * - DR10
      - CI time.
      - medium
-     - The LO benches run the generator, core and baseband network alone; faults aim at short benches.
-     - CI wall time in the README
+     - The LO benches run the generator, core and baseband network alone; faults aim at short benches (the
+       model's fault at one corner, row nf_tt); the two configurations run side by side.
+     - CI wall and CPU time in the README; the last run (2892 s, 357 min of CPU) missed the aim and is open
+       in ``signoff/pending`` (ci_time, design notes 49)
    * - DR11
      - A one-port model drops the coupling that sets the in-band gain.
      - medium
-     - Open: the model is not built yet.
-     - ``signoff/pending`` (model)
+     - The model (``model/``) solves the whole circuit on 40 sidebands: each path's baseband network is a
+       two-port between the banks, the Gm's measured two-port closes the loop through C_S, and every
+       sideband sees the bench's own match, pads and load. It is checked at +5 and -40 MHz.
+     - ``model`` at every corner (row model_agreement at +5 MHz; model and transistors at -40 MHz in the
+       datasheet's model table); ``tests/test_model_npath.py``
    * - R2-1
      - With the inductor in series, only C_S holds BBLk at RF offsets far from 40 MHz.
      - high
      - C_P 40 pF from each BBLk to VSS.
-     - ``tone`` at every corner
+     - ``tone`` at every corner; ``model`` prints the rejection with C_P taken out (model_rej_no_cp_db,
+       6-8 dB below the model's rejection with it at the four corners; datasheet)
    * - R2-2
      - Duty and skew probed on four gates of eight.
      - medium
@@ -147,3 +154,23 @@ or upkeep.
      - The duty correction loop of DR5 (0.318 % there). The crossing is no corner of the locked file, so the
        case is listed here and in the design notes rather than kept as a CI row.
      - ``make crossings`` (design notes 39)
+   * - R5-1
+     - S11 at the upper band edge on the bench's fixed match: -7.29 dB at f_LO 1.0 GHz and -8.05 dB at
+       0.95 GHz at ss_hot. The s11 row, at 0.9 GHz, is met.
+     - medium
+     - None yet. The match belongs to the board, and a smaller shunt inductor would move every RF figure of
+       the sign-off run (design notes 47). Open in ``signoff/pending`` (s11_band_edge).
+     - ``make datasheet-sweeps`` (the tone bench over f_LO 0.7-1.0 GHz, tt and ss_hot)
+   * - R5-2
+     - The cell and the README gave R_F as about 550 ohm. It is 444 ohm at tt and 373-517 ohm over the
+       corners.
+     - low
+     - Comments corrected (design notes 42). Every figure was measured on the cell as it is.
+     - ``model`` (the gm block's ``.noise``, and an operating-point check of the resistor)
+   * - R5-3
+     - The notch is narrow. From 50 to 60 MHz below f_LO the LNA rejects 10.8-14.5 dB at tt, less than the
+       switched-C copy's 19.9-23.5 dB.
+     - low
+     - None. The series L-C branch is a short only near 40 MHz, and no row covers other offsets. The
+       datasheet shows it (design notes 48).
+     - ``make datasheet-sweeps`` (the passband deck on the LNA and its switched-C copy)

@@ -33,8 +33,8 @@ LINES = [
     ("... from SW_L", "noise_switch_l_pct", "%"),
     ("... from SW_R", "noise_switch_r_pct", "%"),
     ("... from the match's losses", "noise_match_pct", "%"),
-    ("|Z_RF| of the input bank at f_LO-40 MHz (4-path sum)", "zrf_in_m40_ohm", "ohm"),
-    ("|Z_RF| of the output bank at f_LO-40 MHz (4-path sum)", "zrf_out_m40_ohm", "ohm"),
+    ("Z_RF of the input bank at f_LO-40 MHz, magnitude (4-path sum)", "zrf_in_m40_ohm", "ohm"),
+    ("Z_RF of the output bank at f_LO-40 MHz, magnitude (4-path sum)", "zrf_out_m40_ohm", "ohm"),
     ("SW_L on-resistance", "r_sw_l_ohm", "ohm"),
     ("SW_R on-resistance", "r_sw_r_ohm", "ohm"),
 ]

@@ -41,3 +41,36 @@ def test_missing_environment_fails(monkeypatch, capsys):
 def test_emit_refuses_a_number_that_is_not_finite(capsys):
     with pytest.raises(bench.ModelError):
         bench.emit({"nf_db": float("nan")})
+
+
+def test_a_failed_simulation_fails_the_bench(monkeypatch, tmp_path, capsys):
+    class Corner:
+        header, netlist, dir = tmp_path / "h.spice", tmp_path / "cells.spice", tmp_path
+
+    def failed_run(*args, **kwargs):
+        raise bench.blocks.BlockError("tone: ngspice exit code 1")
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(bench.blocks, "Corner", Corner)
+    monkeypatch.setattr(bench, "tone_deck", lambda *args: "deck\n")
+    monkeypatch.setattr(bench.blocks, "run", failed_run)
+    monkeypatch.setattr(bench.blocks, "BLOCKS", {"core": lambda corner: failed_run()})
+    assert bench.main() == 1
+    assert "ngspice exit code 1" in capsys.readouterr().err
+
+
+def test_a_garbled_block_record_fails_the_bench(monkeypatch, tmp_path, capsys):
+    class Corner:
+        header, netlist, dir = tmp_path / "h.spice", tmp_path / "cells.spice", tmp_path
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(bench.blocks, "Corner", Corner)
+    monkeypatch.setattr(bench, "tone_deck", lambda *args: "deck\n")
+    monkeypatch.setattr(bench.blocks, "run", lambda *args, **kwargs: "")
+    # a block whose conductance curve reads a large negative value
+    params = {"core": {"vg_l": [0.0, 1.8], "g_l": [-0.2, 0.5]}}
+    monkeypatch.setattr(bench.blocks, "BLOCKS", {name: (lambda corner, v=v: v) for name, v in params.items()})
+    monkeypatch.setattr(bench, "build_model", lambda params, root, temp: bench.conductance_waves(
+        [[0.0, 1.8]], params["core"]["vg_l"], params["core"]["g_l"]))
+    assert bench.main() == 1
+    assert "conductance" in capsys.readouterr().err

@@ -7,7 +7,9 @@ switches move that short to f_LO +/- 40 MHz, so the transmit leakage 40 MHz belo
 RFIN. The design follows "A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE Self-Interference at
 >= 40 MHz Offset" (Sections II-A to II-C). Every block is a hand-written transistor netlist in `cells/`; the
 switch core `lna_core` is also drawn (`layout/lna_core.py`), and every bench that holds it simulates its
-extraction.
+extraction. A Python model (`model/`) takes its parameters from simulations of the blocks at each corner and
+gives the noise figure, the out-of-band IIP3 and the gain against the transistors. The datasheet is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -60,18 +62,20 @@ LO run alone for 100 ns, start the tones at 100 ns and measure over 200-400 ns.
 
 ## Results
 
-Every figure below comes from one run of `make signoff` (`signoff run` on `signoff/kulan_notch.toml`, then
-on `signoff/lna_core.toml`) on this commit's cells, layout and benches, the run that CI repeats. It ended
-**SIGNOFF OPEN** for kulan_notch (all that failed is on `signoff/pending`: the model's rows) and **SIGNOFF
-PASS** for lna_core. The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
+Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 2faf2b8,
+which holds this commit's cells, layout, benches, model and configurations (the commits after it change
+the documents, the labels of `doc/model_table.py` and two unit tests). It ran `make test`: the unit tests,
+and `signoff run` on `signoff/kulan_notch.toml` and on `signoff/lna_core.toml` side by side. It ended **SIGNOFF PASS** for both
+configurations. The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
 `python3 doc/results_table.py build/signoff/kulan_notch`. The column lna_core says which view of the
 switch core the row's bench simulated, read from the netlists that signoff wrote for that run: `extracted`
-is Magic's capacitance-only extraction of the drawn core
-(fingers merged, `make layout-pex`) with every other block as its transistor schematic; `none` marks the
-benches that hold no lna_core (lna_gm and lna_dcloop alone, schematics). Where a row has an `at` sweep, the
-values are at f_LO = 0.7 / 1.0 GHz; mismatch runs use the kit's fixed seeds; the project's own rows (gm_budget
-to lo_skew_mm_ss_cold) keep design-review findings as rows. The model's figures (nf, model_agreement,
-oob_iip3) do not exist yet.
+is Magic's capacitance-only extraction of the drawn core (fingers merged, `make layout-pex`) with every
+other block as its transistor schematic; `none` marks the benches that hold no lna_core (lna_gm and
+lna_dcloop alone, schematics). The model's rows (nf, oob_iip3, model_agreement, nf_tt) come from the
+`model` bench, whose block simulations and tone transient hold the same netlists. Where a row has an `at`
+sweep, the values are at f_LO = 0.7 / 1.0 GHz; mismatch runs use the kit's fixed seeds; the project's own
+rows (gm_budget to nf_tt) keep design-review findings as rows, and nf_tt is the row of the model's planted
+fault.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -83,10 +87,10 @@ oob_iip3) do not exist yet.
 | lc_advantage | swc.advantage_db | >= 3 dB | 8.685 |  |  |  |  | extracted | met |
 | blocker | block.gain_drop_db | <= 1 dB | 0.05391 | 0.1022 | 0.055 | 0.05888 |  | extracted | met |
 | s11 | tone.s11_db | <= -8 dB | -10.75 | -8.963 | -9.548 | -11.65 |  | extracted | met |
-| nf | model.nf_db | <= 8 dB |  |  |  |  |  |  | not measured |
+| nf | model.nf_db | <= 8 dB | 4.807 | 4.681 | 4.236 | 4.661 |  | extracted | met |
 | power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm |  |  |  |  |  |  | not measured (stretch) |
-| model_agreement | model.gain_error_db | <= 1 dB |  |  |  |  |  |  | not measured |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 29.34 | 27.32 | 28.14 | 27.63 |  | extracted | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.03936 | 0.02346 | 0.05689 | 0.1263 |  | extracted | met |
 | duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08932..0.5122 (30 samples) | extracted | met |
 | skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.4067..2.077 (30 samples) | extracted | met |
 | rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 26.5..26.9 (8 samples) | extracted | met |
@@ -105,11 +109,13 @@ oob_iip3) do not exist yet.
 | lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3493 | 0.7095 | 0.4517 | 0.744 |  | extracted | met |
 | lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.078..0.86 (30 samples) | extracted | met |
 | lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.3826..1.986 (30 samples) | extracted | met |
+| nf_tt | model.nf_db | <= 8 dB | 4.807 |  |  |  |  | extracted | met |
 
 The drawn core (`signoff/lna_core.toml`, SIGNOFF PASS): 117.4 x 70.0 um, DRC clean in KLayout's and Magic's
 decks, LVS matched, core_skew 0.109 / 0.130 / 0.179 / 0.073 ps at tt / ss_hot / ss_cold / ff_cold (limit
-5 ps); the planted faults core_buffer_wrong_lo and layout_gate_strap are caught by LVS, and
-logic_retime_wrong_phase (kulan_notch.toml) by lo_skew_sys.
+5 ps). Every planted fault is caught: core_buffer_wrong_lo and layout_gate_strap by LVS (lna_core.toml),
+logic_retime_wrong_phase by lo_skew_sys, and gm_rf_tenth (R_F drawn 40 um wide, a tenth of its value) by
+the model's NF row nf_tt (kulan_notch.toml).
 
 ![lna_core layout](doc/layout_lna_core.png)
 
@@ -117,13 +123,68 @@ Start-up: the locked row bias_start is shown on lna_dcloop with lna_gm (the `sta
 full value while VDD ramps). The whole LNA from the supply ramp, with IBIAS from a PMOS mirror that rises
 with the supply, the clock running and no `.ic` (`make startup-lna`, schematic of every block) settles
 within 5 mV in 4.04 us at tt and 3.97 us at ss_cold (design notes 40, which name the cell versions of that
-run: the LO before its duty correction loop); it takes about 77 min of CPU a corner and is not part of CI. The VSW sweep, the passband sweep and the crossings are in design notes 37-39.
+run: the LO before its duty correction loop); it takes about 77 min of CPU a corner and is not part of CI.
+The VSW sweep, the passband sweep and the crossings are in design notes 37-39; the datasheet's sweeps are
+in `doc/datasheet.md` and design notes 47-48. Open items are in `signoff/pending`: S11 at the upper band
+edge at ss_hot (beyond the specification's s11 row, which is met), the CI time below, and a find in the
+kit's models.
 
-Run time: `make signoff` (which draws and extracts the core first) took 23 min 49 s of wall time and
-161 min of CPU on this 8-core machine (kulan_notch about 21.5 min, of which its spec rows 20 min and its
-fault 1.6 min; lna_core 2.5 min). `.ci/run` adds the package install and the unit tests, and prints its CPU
-and wall time at the end. On a 2-core machine the same CPU time gives about 85-90 min of wall time, within
-CI's 120 min.
+Run time: this `.ci/run` took 2892 s (48.2 min) of wall time and 357 min of CPU (355 min user and 2 min
+system, as `times` printed) on this 8-core machine, of which kulan_notch's rows took 43.3 min of wall time
+and its faults 4.6 min. That misses CI's aim of 30 min and 200 min of CPU. The tree before the model
+(commit 1f43f2f) took 1434 s and 162 min of CPU in its own CI run, and the same benches ran about twice as
+slowly on the machine of this run: alone at tt, the tone bench took 4 min 54 s of CPU here against about
+2.75 min on the machine of that run, and the lo bench 3 min 45 s against about 1.6 min. The model adds
+five runs of the `model` bench (four corners, and the fault's run at tt) of 5 to 6 min each here, about
+30 min of the 357. Scaled by those two ratios, this run would have taken 21-27 min and 150-200 min of CPU
+on that machine; that is an estimate, not a measurement. `.ci/run` prints its CPU and wall time at the
+end, and the CI time stays open in `signoff/pending`.
+
+## Model
+
+The model solves the whole LNA as a periodically time-varying circuit. Its equations are in
+`model/npath.py`, named as in the reference's analysis (Section II):
+- each switch is a conductance over one LO period, read from its gate waveform and its conductance against
+  gate voltage; a_m are the Fourier coefficients of that pulse;
+- each path's baseband network (C_SH1 with the package inductor, C_P, C_S, C_SH2) is a two-port between
+  BBLk and BBRk;
+- one bank driven by a current sees Z_RF = R_SW + 4 sum_m |a_m|^2 Z_BB(f - m f_LO), which is
+  R_SW + 0.203 Z_BB(f - f_LO) for the m = +-1 terms of 25 % pulses. The other terms are the harmonic ones
+  (m = 0 is what C_P holds). The port's own terminations at f + 4q f_LO add the harmonic shunt;
+- the figures come from the nodal solution of the whole circuit on 40 sidebands either side of f
+  (`Circuit`). The switches couple the sidebands, and every other part is an admittance at each sideband:
+  the Gm's measured two-port, the bench's match, pads and load, and the package inductors. So the Gm's gain
+  reaches the input node through C_S (the input node sees C_SH1 + C_P + (1+A) C_S), and the harmonic
+  terminations are the bench's real networks.
+
+`model/lna.py` builds that circuit and gives gain, rejection and S11. It gives NF from the thermal noise of
+each part through its transfer from every sideband to the load. The switches' noise is modulated by their
+conductance, and the Gm's noise is split by device from its `.noise`. NF is a `.noise` estimate, and
+reciprocal mixing is excluded. The blocker's gain drop comes from the Gm's describing-function
+transconductance at the blocker's gate swing, and the OOB IIP3 from gm3 and the swing of the two tones at
+the gates.
+
+The parameters come from `model/blocks.py`. Its decks in `benches/model/` run at the corner:
+- lna_core alone: switch conductance against gate voltage, capacitance matrices, switch noise;
+- lna_bbnet alone: its capacitance matrix, and the top's RB;
+- lna_gm on lna_dcloop's bias: the two-port Y from 1 MHz to 40 GHz, the gate coupling, the DC transfer with
+  gm1-gm3, and `.noise` split by device;
+- lna_logen with the core: the eight gate waveforms at f_LO 0.9 GHz.
+
+The bench network comes from `benches/lna_bench.inc`, and the top's wire capacitors from
+`cells/kulan_notch.spice`. The `model` bench (`python3 -m model.bench`) runs all of this. Beside it, the
+same bench runs `benches/tone.sp` on the whole LNA and prints the model next to the transistors. The unit
+tests hold the equations to known answers:
+- a single path with known R and C;
+- the 4-path sum against its closed form for ideal capacitors;
+- the nodal solution against a time-domain integration;
+- the harmonic shunt against its ideal closed form;
+- a two-tone product of a known cubic.
+
+In the CI run of the Results section the model's in-band gain is within 0.02-0.13 dB of the transistors'
+at the four corners (row model_agreement, 1 dB), its gain at f_LO-40 MHz within 0.24-0.94 dB, NF is
+4.24-4.81 dB (row nf, 8 dB) and the OOB IIP3 27.3-29.3 dBm (stretch row, 15 dBm). With C_P taken out, the
+model's rejection falls by 6.0-8.3 dB. The whole table is in `doc/datasheet.md`.
 
 ## Commands
 
@@ -132,8 +193,8 @@ and S11 of the whole LNA):
 
     python3 -m pip install -r requirements.txt && make demo
 
-Pass the tests (the unit tests of `measure/` and `doc/`, then `signoff run` on every configuration in
-`signoff/`):
+Pass the tests (the unit tests of `measure/`, `model/` and `doc/`, and beside them `signoff run` on every
+configuration in `signoff/`):
 
     make test
 
@@ -152,13 +213,19 @@ While designing:
   `doc/layout_lna_core.png`.
 - Outside CI, with their results in `doc/design-notes.md`: `make startup-lna` (the whole LNA from the
   supply ramp), `make vsw-sweep`, `make passband-sweep` and `make crossings`.
+- `make sim BENCH=model` runs the model bench at one corner. `python3 -m model.blocks --dump FILE.json`,
+  run inside a command bench, writes every block parameter.
+- The datasheet's curves: `make datasheet-sweeps` (23 whole-LNA runs, about 130 min of CPU) and then `make
+  datasheet-plots`. Its model table comes from `python3 doc/model_table.py build/signoff/kulan_notch`, run
+  after `make signoff`.
 
 ## Layout of the repository
 
 `cells/` (one block a file), `layout/` (the core's drawing script, its plot, the finger merge),
 `benches/` (plain ngspice decks and the shared bench includes), `measure/` (Python measurements: coherent
 FFT, S11 from the port waves, duty and skew at the switch gates, phase margin, settling, sweeps; product
-code with tests in `tests/`), `signoff/` (the configurations, the copies of the locked limits, `pending`,
-and `crossings/`, which CI does not run), `doc/` (`design-notes.md`: each design failure with its cause and
-fix, and the sweeps; `design_review.rst`: the review table; `results_table.py`; the layout plot),
-`Makefile`, `.ci/run`.
+code with tests in `tests/`), `model/` (the N-path model, its block simulations and its bench),
+`signoff/` (the configurations, the copies of the locked limits, `pending`, and `crossings/`, which CI does
+not run), `doc/` (`datasheet.md` and its plots in `plots/`; `design-notes.md`: each design failure with its
+cause and fix, and the sweeps; `design_review.rst`: the review table; the table generators; the layout
+plot), `Makefile`, `.ci/run`.

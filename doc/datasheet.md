@@ -59,10 +59,11 @@ behind 1 ohm, CLK2X with 50 ps edges behind 100 ohm. Corners of the locked limit
 
 ## Results by corner
 
-From the run of `make signoff` that the README's Results section describes (`signoff run
-signoff/kulan_notch.toml`, SIGNOFF OPEN with only the model's rows open), as the README's table gives
-them. Every whole-LNA row ran Magic's capacitance-only extraction of the drawn lna_core with every other
-block as its transistor schematic; the lna_core column says so. Gain is from the available source voltage
+From the CI run that the README's Results section describes (`.ci/run` on a clean clone: `signoff run` on
+`signoff/kulan_notch.toml` and `signoff/lna_core.toml`, SIGNOFF PASS for both), as the README's table
+gives them. Every whole-LNA row ran Magic's capacitance-only extraction of the drawn lna_core with every
+other block as its transistor schematic; the lna_core column says so. The rows nf, oob_iip3 and
+model_agreement come from the model bench (see Model below). Gain is from the available source voltage
 to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 1.0 GHz; otherwise f_LO is
 0.9 GHz. Mismatch runs use the kit's fixed seeds.
 
@@ -76,8 +77,9 @@ to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 
 | blocker | block.gain_drop_db | <= 1 dB | 0.05391 | 0.1022 | 0.055 | 0.05888 |  | extracted | met |
 | s11 | tone.s11_db | <= -8 dB | -10.75 | -8.963 | -9.548 | -11.65 |  | extracted | met |
 | power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
-| nf | model.nf_db | <= 8 dB |  |  |  |  |  |  | not measured |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm |  |  |  |  |  |  | not measured (stretch) |
+| nf | model.nf_db | <= 8 dB | 4.807 | 4.681 | 4.236 | 4.661 |  | extracted | met |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 29.34 | 27.32 | 28.14 | 27.63 |  | extracted | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.03936 | 0.02346 | 0.05689 | 0.1263 |  | extracted | met |
 | duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08932..0.5122 (30 samples) | extracted | met |
 | skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.4067..2.077 (30 samples) | extracted | met |
 | bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none | met |
@@ -178,4 +180,53 @@ decks, LVS matched, core_skew 0.109 / 0.130 / 0.179 / 0.073 ps at tt / ss_hot / 
 
 ## Model
 
-The model's figures (nf, oob_iip3, model_agreement) are given by the model bench.
+The model (`model/`, described in the README) solves the whole LNA on 40 sidebands from block simulations
+at the corner: the switch core and the baseband network alone, the Gm on its bias loop, and the LO's gate
+waveforms at f_LO 0.9 GHz. The `model` bench runs these simulations, evaluates the model and, in the same
+run, simulates the whole LNA on transistors with the tone bench's deck (`benches/tone.sp`). The table comes
+from that bench in the CI run above (`python3 doc/model_table.py build/signoff/kulan_notch`).
+The transistor lines are the extracted lna_core with the other blocks as schematics; the model lines take
+their parameters from the same netlists.
+
+| figure | unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain at f_LO+5 MHz, model | dB | 6.874 | 6.822 | 8.074 | 6.849 |
+| gain at f_LO+5 MHz, transistors | dB | 6.835 | 6.799 | 8.017 | 6.723 |
+| model less transistors (row model_agreement, absolute) | dB | 0.03936 | 0.02346 | 0.05689 | 0.1263 |
+| gain at f_LO-40 MHz, model | dB | -18.87 | -14.9 | -16.08 | -17.71 |
+| gain at f_LO-40 MHz, transistors | dB | -19.81 | -14.66 | -15.79 | -18.53 |
+| rejection, model | dB | 25.74 | 21.73 | 24.16 | 24.56 |
+| rejection, transistors | dB | 26.64 | 21.46 | 23.81 | 25.25 |
+| S11 at f_LO+5 MHz, model | dB | -10.16 | -8.205 | -8.939 | -11.64 |
+| S11 at f_LO+5 MHz, transistors | dB | -10.75 | -8.963 | -9.548 | -11.65 |
+| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.807 | 4.681 | 4.236 | 4.661 |
+| OOB IIP3, tones at f_LO-40 and -85 MHz, model | dBm | 29.34 | 27.32 | 28.14 | 27.63 |
+| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.01735 | 0.02967 | 0.02537 | 0.0227 |
+| rejection without C_P, model | dB | 17.44 | 15.75 | 16.93 | 17.93 |
+| output noise from the source at f_LO+5 MHz | % | 33.06 | 34.03 | 37.7 | 34.19 |
+| ... from the source at the other sidebands | % | 4.393 | 3.789 | 4.718 | 4.994 |
+| ... from the Gm (drain and gate bias) | % | 42.13 | 43.77 | 38.32 | 40.82 |
+| ... from R_F | % | 6.943 | 6.067 | 6.578 | 8.405 |
+| ... from SW_L | % | 11.49 | 10.16 | 10.69 | 9.71 |
+| ... from SW_R | % | 0.7654 | 0.9507 | 0.6138 | 0.5925 |
+| ... from the match's losses | % | 0.9951 | 1.023 | 1.134 | 1.03 |
+| Z_RF of the input bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 2.178 | 2.943 | 2.319 | 2.832 |
+| Z_RF of the output bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 7.136 | 7.677 | 6.201 | 7.593 |
+| SW_L on-resistance | ohm | 1.444 | 2.074 | 1.376 | 0.9954 |
+| SW_R on-resistance | ohm | 4.329 | 6.219 | 4.126 | 2.984 |
+
+- In-band gain at f_LO+5 MHz agrees within 0.13 dB at every corner (row model_agreement, 1 dB). At
+  f_LO-40 MHz, where the gain is set by Z_RF of both banks and the harmonic terms, the two agree within
+  0.94 dB, so the model's rejection is within 0.9 dB of the transistors'.
+- NF is a `.noise` estimate: every part's thermal noise is taken at its bias point, the switches' noise is
+  modulated by their conductance, and reciprocal mixing (the LO's phase noise) is excluded. Of the output
+  noise the source gives 33-38 %. The Gm's drain and gate-bias noise is the largest added share (38-44 %),
+  then SW_L (10-11 %), R_F (6-8 %) and the source's noise folded from the other sidebands (4-5 %).
+- The OOB IIP3 (stretch row, 15 dBm) is high because the two tones at f_LO-40 and f_LO-85 MHz reach the Gm's
+  gates only through the low Z_RF of the input bank. The model counts the Gm's third-order term alone, not
+  the switches' nor second-order terms fed back through R_F.
+- Without C_P (review finding R2-1), the model's rejection falls by 6.0-8.3 dB at every corner. The harmonic
+  terms of the 4-path sum (m = 0 among them) then leave BBLk unheld at RF offsets.
+- The model's S11 reads 0.0-0.8 dB above the transistors', and its blocker gain drop (0.02-0.03 dB) is
+  below the block bench's (0.05-0.10 dB). The model leaves out the Gm's output nonlinearity, the blocker's
+  swing at RFOUT and the switches' own nonlinearity.

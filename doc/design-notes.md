@@ -237,3 +237,12 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     19.9-23.5 dB (at +40 MHz 23.5 dB against 15.8 dB). The series resonance of C_SH1 and the package
     inductor is a short only near 40 MHz and an inductive branch above it. No row of the specification
     covers offsets other than -40 MHz; the datasheet's rejection curve shows it.
+
+## CI time
+49. `.ci/run` with the model took 2892 s and 357 min of CPU on 8 cores, against the aim of 30 min and
+    200 min (the README's Run time). Cause: the machine of that run ran the same benches about twice as
+    slowly as the one of the previous CI run (tone bench alone at tt: 4 min 54 s of CPU against about
+    2.75 min; lo bench 3 min 45 s against about 1.6 min), and the model bench adds five runs of about
+    5-6 min each (four corners and the fault's run at tt; its own tone transient is most of each). The
+    fault is held to one corner (row nf_tt) for this reason. Not mended: no bench or row was cut. Open in
+    `signoff/pending` (ci_time).
