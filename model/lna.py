@@ -169,8 +169,9 @@ class Lna:
     def noise_figure_db(self, f):
         """NF at f from the thermal noise of the source, the match's and package's losses, RB, the
         switches (cyclostationary) and the Gm (its .noise, R_F apart), each through the periodically
-        time-varying transfer to the load, summed over every sideband. A .noise estimate: the devices'
-        noise is that of their bias point, and reciprocal mixing is not included."""
+        time-varying transfer to the load, summed over every sideband. The 50 ohm load is the next stage
+        and adds nothing here. A .noise estimate: the devices' noise is that of their bias point, and
+        reciprocal mixing is not included."""
         parts = self.noise_parts(f)
         return 10 * math.log10(sum(parts.values()) / parts["source"])
 
