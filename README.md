@@ -64,7 +64,7 @@ LO run alone for 100 ns, start the tones at 100 ns and measure over 200-400 ns.
 
 Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 2faf2b8,
 which holds this commit's cells, layout, benches, model and configurations (the commits after it change
-the documents, the labels of `doc/model_table.py` and two unit tests). It ran `make test`: the unit tests,
+the documents, the labels of `doc/model_table.py`, a docstring of `model/lna.py` and two unit tests). It ran `make test`: the unit tests,
 and `signoff run` on `signoff/kulan_notch.toml` and on `signoff/lna_core.toml` side by side. It ended **SIGNOFF PASS** for both
 configurations. The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
 `python3 doc/results_table.py build/signoff/kulan_notch`. The column lna_core says which view of the
