@@ -102,9 +102,10 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     input, with a gain of about 0.032 x A_OTA x (R_source / 50 ohm), above 1 at ss_cold. Fix: VSW is a
     low-impedance pin (1 ohm and the pin's package in the benches; PM 104.9 deg at ss_cold), stated with
     the pins.
-25. Hand runs of a deck gave other figures than signoff's runs of the same deck. Cause: signoff's start-up
-    file sets ngbehavior=hsa, under which its corner's .param vdd stands; a plain ngspice run takes the
-    deck's later .param vdd = 1.8 instead. Fix: hand runs of a signoff deck use signoff's start-up file
+25. Hand runs of a deck gave other figures than signoff's runs of the same deck. Cause: signoff repeats its
+    corner's .param vdd after the deck, and in ngspice 45 the last definition stands (ngbehavior=hsa
+    included, a two-line deck shows it); a plain ngspice run takes the deck's own .param vdd = 1.8 instead.
+    The model bench's decks drop their own .param vdd and keep the corner's. Fix: hand runs of a signoff deck use signoff's start-up file
     (SPICE_USERINIT_DIR=<run>/spice) or `signoff sim`.
 26. Bias drift in the window at ss_hot: 4.4 mV on the tone bench and 6.65 mV with the blocker (5 mV
     bound). First taken for the operating point, solved with the LO at rest, which put RFIN about 4 mV above
