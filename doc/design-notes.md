@@ -105,8 +105,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
 25. Hand runs of a deck gave other figures than signoff's runs of the same deck. Cause: signoff repeats its
     corner's .param vdd after the deck, and in ngspice 45 the last definition stands (ngbehavior=hsa
     included, a two-line deck shows it); a plain ngspice run takes the deck's own .param vdd = 1.8 instead.
-    The model bench's decks drop their own .param vdd and keep the corner's. Fix: hand runs of a signoff deck use signoff's start-up file
-    (SPICE_USERINIT_DIR=<run>/spice) or `signoff sim`.
+    Fix: hand runs of a signoff deck go through `signoff sim`, which writes the same deck. The model
+    bench's own decks drop their .param vdd and keep the corner's.
 26. Bias drift in the window at ss_hot: 4.4 mV on the tone bench and 6.65 mV with the blocker (5 mV
     bound). First taken for the operating point, solved with the LO at rest, which put RFIN about 4 mV above
     its running value; `.ic` at VSW on RFIN and RFOUT changed nothing (4.16 mV). The cause is in note 32.
