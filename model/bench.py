@@ -20,7 +20,6 @@ the project's root. Prints `name = value` figures; exits non-zero when a simulat
 """
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -119,13 +118,8 @@ def model_figures(lna):
 
 
 def tone_deck(root, header, netlist):
-    """benches/tone.sp made runnable at the corner. The deck includes only the top cell; signoff adds the
-    leaves after the models, and so does this bench (through a leaf include that prepare_deck replaces)."""
-    text = (root / "benches" / "tone.sp").read_text()
-    text, found = re.subn(r"(?m)^(\.lib\s.*)$", r"\1\n.include ../cells/lna_gm.spice", text, count=1)
-    if found != 1:
-        raise ModelError("benches/tone.sp has no .lib line")
-    return blocks.prepare_deck(text, header, netlist, root / "benches")
+    """benches/tone.sp, the tone bench's own deck, made runnable at the corner."""
+    return blocks.prepare_deck((root / "benches" / "tone.sp").read_text(), header, netlist, root / "benches")
 
 
 def tone_figures(folder):
@@ -168,7 +162,7 @@ def main():
         core, gm, lo = params["core"], params["gm"], params["lo"]
         figures.update({"r_sw_l_ohm": core["r_on_l"], "r_sw_r_ohm": core["r_on_r"],
                         "gm1_ms": 1e3 * gm["gm1"], "gm3_ma_v3": 1e3 * gm["gm3"],
-                        "duty_spread_pct": 100 * max(np.ptp(lo["duty_l"]), np.ptp(lo["duty_r"])),
+                        "duty_spread_pct": 100 * lo["duty_spread"],
                         "skew_ps": 1e12 * lo["skew"]})
         emit(figures)
         print(f"model: NF is a .noise estimate (reciprocal mixing excluded); {time.time() - started:.0f} s",

@@ -24,11 +24,16 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import lo as lo_bench
 from measure.wrdata import MeasureError, read
+
+from .lna import read_elements
+from .npath import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 LEAVES = ("lna_gm", "lna_dcloop", "lna_logen", "lna_core", "lna_bbnet", "lna_decap")
+TOP = "kulan_notch"
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
 K_B = 1.380649e-23
 
@@ -43,7 +48,6 @@ GM_FIT = 50e-3             # |dv| of the polynomial fit
 GM_SENSE = 1e-3            # gm_noise.sp: the shorts' noiseless resistance
 F_LO = 0.9e9
 LO_SAMPLES = 1024          # a period
-DUTY_MIN, DUTY_MAX = 0.20, 0.27
 SYM_REL, SYM_ABS = 0.05, 0.03   # Y symmetry: of the entry, of the geometric mean of the two diagonals
 
 
@@ -54,9 +58,10 @@ class BlockError(Exception):
 # DECKS
 
 def prepare_deck(text, header, netlist, root, params=None, devices=None):
-    """The bench's deck from a hand-runnable one: the `.lib` line becomes `.include header`, the leaf-cell
-    includes become one `.include netlist`, other relative includes become absolute from `root` (the
-    folder that the deck's relative paths start from, its own).
+    """The bench's deck from a hand-runnable one: the `.lib` line becomes `.include header` and `.include
+    netlist` (the leaves, as signoff's own runs put them), the deck's leaf-cell includes go, other relative
+    includes (the top cell among them) become absolute from `root` (the folder that the deck's relative
+    paths start from, its own). The deck must include a leaf cell or the top cell.
 
     The deck's `.param vdd` lines go (the header's stands: in ngspice the last definition wins).
     params: {name: value} for single `.param name = value` lines to be set (each must be there).
@@ -71,19 +76,20 @@ def prepare_deck(text, header, netlist, root, params=None, devices=None):
         raise BlockError(f"header {header} sets no .param vdd")
     params = dict(params or {})
     devices = {name.lower(): line for name, line in (devices or {}).items()}
-    out, libs, leaves = [], 0, 0
+    out, libs, cells = [], 0, 0
     for line in text.splitlines():
         words = line.split()
         first = words[0].lower() if words else ""
         if first == ".lib":
             libs += 1
-            out.append(f".include {header}")
+            out += [f".include {header}", f".include {netlist}"]
         elif first == ".include" and len(words) == 2:
             path = Path(words[1].strip("'\""))
             if path.stem in LEAVES:
-                leaves += 1
-                if leaves == 1:
-                    out.append(f".include {netlist}")
+                cells += 1
+            elif path.stem == TOP:
+                cells += 1
+                out.append(f".include {(root / path).resolve()}")
             elif path.is_absolute():
                 out.append(line)
             else:
@@ -100,8 +106,8 @@ def prepare_deck(text, header, netlist, root, params=None, devices=None):
             out.append(line)
     if libs != 1:
         raise BlockError(f"deck has {libs} .lib lines, one needed")
-    if leaves == 0:
-        raise BlockError("deck includes no leaf cell")
+    if cells == 0:
+        raise BlockError("deck includes no leaf cell and not the top cell")
     if params:
         raise BlockError(f"deck sets no .param {', '.join(params)}")
     if devices:
@@ -190,14 +196,11 @@ def _env_number(env, key):
 
 
 def bench_param(name, path=ROOT / "benches" / "lna_bench.inc"):
-    """The value of `.param name = value` in a bench include (there exactly once, a plain number)."""
-    found = re.findall(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", Path(path).read_text())
-    if len(found) != 1:
-        raise BlockError(f"{Path(path).name}: .param {name} found {len(found)} times, once needed")
+    """The value of `.param name` in a bench include, read as the model reads the bench network."""
     try:
-        return float(found[0])
-    except ValueError:
-        raise BlockError(f"{Path(path).name}: .param {name} = {found[0]} is not a plain number") from None
+        return read_elements(path, [name.lower()])[name.lower()]
+    except ModelError as err:
+        raise BlockError(str(err)) from None
 
 
 def top_instance(name, path=ROOT / "cells" / "kulan_notch.spice"):
@@ -527,9 +530,13 @@ def noise_split(rec, temp, sense_ohm):
 
 def lo_params(corner):
     """The switch-gate waveforms at f_LO = 0.9 GHz (see gate_periods): T, t, gl (4, 2048), gr (4, 2048),
-    t0 (the window's start in the run), duty_l, duty_r, skew_l, skew_r, skew."""
+    t0 (the window's start in the run); and their timing as the lo bench defines it (see gate_timing):
+    duty_l, duty_r, duty_spread, skew."""
     folder, _, _ = corner.simulate("lo", "lo", ["lo_gates.dat"], params={"flo": F_LO})
-    return gate_periods(read_lo(folder / "lo_gates.dat"), 1 / F_LO)
+    path = folder / "lo_gates.dat"
+    out = gate_periods(read_lo(path), 1 / F_LO)
+    out.update(gate_timing(path, F_LO))
+    return out
 
 
 def read_lo(path):
@@ -541,67 +548,34 @@ def read_lo(path):
     return rec
 
 
-def gate_periods(rec, period, periods=2):
-    """The last `periods` full LO periods of a gate record ({time, vdd, gl0..gl3, gr0..gr3}).
+def gate_timing(path, flo):
+    """Duty of each gate (fractions), duty spread (fraction) and skew (s) of a gate record, by measure.lo,
+    the lo bench's own measurement: the last five good periods, each gate rising once a period in path
+    order with 20-27 % duty on both banks, skew of all eight rising edges about their mean."""
+    try:
+        r = lo_bench.analyse(Path(path), flo)
+    except MeasureError as err:
+        raise BlockError(str(err)) from None
+    return {"duty_l": np.array([r[f"duty_gl{k}_pct"] for k in range(4)]) / 100,
+            "duty_r": np.array([r[f"duty_gr{k}_pct"] for k in range(4)]) / 100,
+            "duty_spread": r["duty_spread_pct"] / 100, "skew": r["skew_ps"] * 1e-12}
 
-    The window starts T/8 before a rising edge of gl0 and must leave T/2 of record after it (the last
-    pulses' falls). Each gate must rise once a period, in path order 0..3 on each bank, with each pulse
-    20-27 % of T, else it fails. Gates are resampled at LO_SAMPLES points a period from the window start.
-    """
+
+def gate_periods(rec, period, periods=2):
+    """The last `periods` full LO periods of a gate record ({time, vdd, gl0..gl3, gr0..gr3}), resampled at
+    LO_SAMPLES points a period from a start T/8 before a rising edge of gl0 that leaves T/2 of record
+    after the window (the last pulses' falls)."""
     t, vdd = rec["time"], float(np.mean(rec["vdd"]))
-    th = vdd / 2
-    rise0 = crossings(t, rec["gl0"], th)[0]
+    rise0 = lo_bench.crossings(t, rec["gl0"], vdd / 2)[0]
     ok = rise0[(rise0 - period / 8 >= t[0]) & (rise0 - period / 8 + (periods + 0.5) * period <= t[-1])]
     if len(ok) == 0:
         raise BlockError(f"LO record: no {periods} full periods after a rise of gl0")
     t0 = ok[-1] - period / 8
-    out = {"T": period, "t0": t0, "vdd": vdd}
     grid = t0 + np.arange(periods * LO_SAMPLES) * period / LO_SAMPLES
-    out["t"] = grid - t0
+    out = {"T": period, "t0": t0, "vdd": vdd, "t": grid - t0}
     for b in "lr":
-        waves = np.array([rec[f"g{b}{k}"] for k in range(4)])
-        duty, skew = pulse_timing(t, waves, th, period, t0, periods, bank=f"g{b}")
-        out[f"g{b}"] = np.array([np.interp(grid, t, w) for w in waves])
-        out[f"duty_{b}"], out[f"skew_{b}"] = duty, skew
-    out["skew"] = max(out["skew_l"], out["skew_r"])
+        out[f"g{b}"] = np.array([np.interp(grid, t, rec[f"g{b}{k}"]) for k in range(4)])
     return out
-
-
-def crossings(t, v, th):
-    """(rising, falling) times where v crosses th, linearly interpolated."""
-    above = v >= th
-    i = np.flatnonzero(above[1:] != above[:-1])
-    tc = t[i] + (th - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-    up = above[i + 1]
-    return tc[up], tc[~up]
-
-
-def pulse_timing(t, waves, th, period, t0, periods, bank="gates"):
-    """Duty (fractions, one per gate) and skew (s) of four gates over `periods` periods from t0: per period
-    each gate rises once (rise to next fall is its pulse), the rises in path order; e_k = rise - t0 - k T/4
-    averaged over the periods; skew = the largest |e_k - mean of the four e_k|."""
-    waves = np.asarray(waves, dtype=float)
-    if waves.shape[0] != 4:
-        raise BlockError(f"{bank}: {waves.shape[0]} gates, 4 needed")
-    rises, widths = np.zeros((periods, 4)), np.zeros((periods, 4))
-    for k, w in enumerate(waves):
-        up, down = crossings(t, w, th)
-        for p in range(periods):
-            start = t0 + p * period
-            r = up[(up >= start) & (up < start + period)]
-            if len(r) != 1:
-                raise BlockError(f"{bank}{k}: {len(r)} rising edges in period {p}, one needed")
-            fall = down[down > r[0]]
-            if len(fall) == 0:
-                raise BlockError(f"{bank}{k}: the pulse of period {p} does not end in the record")
-            rises[p, k], widths[p, k] = r[0], fall[0] - r[0]
-    if not np.all(np.diff(rises, axis=1) > 0):
-        raise BlockError(f"{bank}: pulses not in path order 0, 1, 2, 3")
-    duty = widths.mean(axis=0) / period
-    if not np.all((duty >= DUTY_MIN) & (duty <= DUTY_MAX)):
-        raise BlockError(f"{bank}: duty {np.round(100 * duty, 2)} %, each must be 20-27 %")
-    e = (rises - t0 - np.arange(periods)[:, None] * period - np.arange(4) * period / 4).mean(axis=0)
-    return duty, float(np.max(np.abs(e - e.mean())))
 
 
 # CLI

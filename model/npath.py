@@ -78,29 +78,6 @@ def z_rf(f, f_lo, z_bb, a, r_sw, orders):
     return total
 
 
-def z_rf_two_port(f, f_lo, z_bb2, a_l, a_r, r_l, r_r, orders):
-    """The two banks joined through the baseband two-port (ports RFIN, RFOUT), no harmonic termination:
-
-        Z_RF,ij(f) = R_i delta_ij + N sum_m a_i,m a_j,-m Z_BB,ij(f - m f_LO)
-
-    a_l, a_r: pulse coefficients of the input and output banks for orders m and -m alike (orders must be
-    symmetric). Z_RF,12 carries C_S and, once the Gm closes the loop, its gain (the input node sees
-    C_SH1 + C_P + (1 + A) C_S).
-    """
-    orders = list(orders)
-    index = {m: i for i, m in enumerate(orders)}
-    if any(-m not in index for m in orders):
-        raise ModelError("z_rf_two_port: orders must hold m and -m")
-    coeffs = (np.asarray(a_l), np.asarray(a_r))
-    z = np.diag([r_l, r_r]).astype(complex)
-    for m in orders:
-        zb = z_bb2(f - m * f_lo)
-        for i in range(2):
-            for j in range(2):
-                z[i, j] += N_PATHS * coeffs[i][index[m]] * coeffs[j][index[-m]] * zb[i, j]
-    return z
-
-
 def z_rf_terminated(f, f_lo, z_bb, a, r_sw, y_term, sidebands, orders):
     """Z_RF at f with the bank's own port terminated by y_term at the other sidebands f + 4 q f_LO.
 

@@ -31,13 +31,23 @@ def test_prepare_deck(tmp_path):
 
 @pytest.mark.parametrize("edit, kw, reason", [
     (lambda t: t.replace(".lib /opt", "* .lib /opt"), {}, "0 .lib lines"),
-    (lambda t: "\n".join(l for l in t.splitlines() if "cells/" not in l), {}, "no leaf cell"),
+    (lambda t: "\n".join(l for l in t.splitlines() if "cells/" not in l), {}, "no leaf cell and not the top"),
     (lambda t: t, {"params": {"flo": 1e9}}, "no .param flo"),
     (lambda t: t, {"devices": {"XCORE": "x"}}, "no instance xcore"),
 ])
 def test_prepare_deck_fails(edit, kw, reason):
     with pytest.raises(BlockError, match=reason):
         blocks.prepare_deck(edit((CASES / "deck.sp").read_text()), CASES / "header.spice", "n", "/r", **kw)
+
+
+def test_prepare_deck_of_the_top_cell(tmp_path):
+    # a whole-LNA deck includes the top cell only: the leaves still come right after the header
+    deck = "\n".join(l for l in (CASES / "deck.sp").read_text().splitlines() if "cells/" not in l)
+    deck = deck.replace(".param vdd=1.8", ".param vdd=1.8\n.include ../cells/kulan_notch.spice")
+    root = tmp_path / "benches"
+    lines = blocks.prepare_deck(deck, CASES / "header.spice", "/run/cells.spice", root).splitlines()
+    assert lines[1:3] == [f".include {CASES / 'header.spice'}", ".include /run/cells.spice"]
+    assert f".include {tmp_path / 'cells' / 'kulan_notch.spice'}" in lines
 
 
 def test_prepare_deck_needs_the_header_vdd(tmp_path):
@@ -50,7 +60,7 @@ def test_prepare_deck_needs_the_header_vdd(tmp_path):
 def test_bench_param_and_top_instance():
     assert blocks.bench_param("vswv") == pytest.approx(0.30)
     assert blocks.top_instance("XRB").split()[1:4] == ["VSW", "RFIN", "VSS"]
-    with pytest.raises(BlockError, match="0 times"):
+    with pytest.raises(BlockError, match="no no_such_param"):
         blocks.bench_param("no_such_param")
 
 
@@ -185,7 +195,7 @@ def test_noise_raw_point_count():
 T = 1e-9
 
 
-def gate_record(duty, err, periods=6, edge=20e-12):
+def gate_record(duty, err, periods=8, edge=20e-12):
     """Trapezoid pulses 0..1.8 V: gate k rises (mid-edge) at p T + k T/4 + err[k] for pulse width duty[k] T."""
     t = np.arange(0, periods * T, 1e-12)
     rec = {"time": t, "vdd": np.full(t.size, 1.8)}
@@ -204,25 +214,35 @@ def gate_record(duty, err, periods=6, edge=20e-12):
     ((0.24, 0.25, 0.23, 0.26), (1e-12, -3e-12, 0.5e-12, 1.5e-12), 3e-12),
     ((0.26, 0.23, 0.25, 0.24), (4e-12, -1e-12, -2e-12, -1e-12), 4e-12),
 ])
-def test_duty_and_skew(duty, err, skew):
-    out = blocks.gate_periods(gate_record(duty, err), T)
+def test_duty_and_skew(tmp_path, duty, err, skew):
+    from conftest import write_dat
+    path = write_dat(tmp_path / "lo_gates.dat", gate_record(duty, err))
+    out = blocks.gate_timing(path, 1 / T)
     for b in "lr":
         assert out[f"duty_{b}"] == pytest.approx(duty, abs=1e-4)
-        assert out[f"skew_{b}"] == pytest.approx(skew, abs=0.05e-12)
+    assert out["duty_spread"] == pytest.approx(0.03, abs=1e-4)
+    assert out["skew"] == pytest.approx(skew, abs=0.05e-12)
+
+
+def test_gate_periods_resample_from_a_gl0_edge():
+    out = blocks.gate_periods(gate_record((0.25,) * 4, (0, 0, 0, 0)), T)
     assert out["gl"].shape == (4, 2048) and out["t"][1] == pytest.approx(T / 1024)
     assert out["gl"][0][128 + 40] == pytest.approx(1.8) and out["gl"][0][128 - 40] == pytest.approx(0)
 
 
-def test_gates_out_of_order_fail():
+def test_gates_out_of_order_fail(tmp_path):
+    from conftest import write_dat
     rec = gate_record((0.25,) * 4, (0, 0, 0, 0))
     rec["gl1"], rec["gl2"] = rec["gl2"], rec["gl1"]
-    with pytest.raises(BlockError, match="path order"):
-        blocks.gate_periods(rec, T)
+    with pytest.raises(BlockError, match="never starts"):
+        blocks.gate_timing(write_dat(tmp_path / "lo_gates.dat", rec), 1 / T)
 
 
-def test_duty_out_of_range_fails():
-    with pytest.raises(BlockError, match="20-27 %"):
-        blocks.gate_periods(gate_record((0.25, 0.25, 0.29, 0.25), (0, 0, 0, 0)), T)
+def test_duty_out_of_range_fails(tmp_path):
+    from conftest import write_dat
+    rec = gate_record((0.25, 0.25, 0.29, 0.25), (0, 0, 0, 0))
+    with pytest.raises(BlockError, match="never starts"):
+        blocks.gate_timing(write_dat(tmp_path / "lo_gates.dat", rec), 1 / T)
 
 
 def test_lo_record_missing_column(tmp_path):

@@ -1,7 +1,8 @@
 lo model bench: the switch-gate waveforms at f_LO = 0.9 GHz, for the model's pulse coefficients
 * The circuit of benches/lo_mm.sp (lo_dut.inc: lna_logen, lna_core, lna_bbnet, lna_decap, package): supply
 * ramp 0 -> {vdd} in 1 ns, CLK2X at 2 f_LO (50 % duty, 50 ps edges) from 100 ohm, 30 ns. Writes for
-* model.blocks lo_gates.dat: time vdd gl0..gl3 gr0..gr3 from 24 ns, linearized on a 1 ps grid.
+* model.blocks lo_gates.dat: time vdd gl0..gl3 gr0..gr3 from 22 ns (seven LO periods, of which measure.lo
+* takes the last five good ones), linearized on a 1 ps grid.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param flo=0.9e9
@@ -22,7 +23,7 @@ RCK ck_src clk2x 100
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 1p 30n 24n 2p
+tran 1p 30n 22n 2p
 linearize
 let gl0 = v(xcore.gl0)
 let gl1 = v(xcore.gl1)

@@ -221,7 +221,8 @@ their parameters from the same netlists.
 - NF is a `.noise` estimate: every part's thermal noise is taken at its bias point, the switches' noise is
   modulated by their conductance, and reciprocal mixing (the LO's phase noise) is excluded. Of the output
   noise the source gives 33-38 %. The Gm's drain and gate-bias noise is the largest added share (38-44 %),
-  then SW_L (10-11 %), R_F (6-8 %) and the source's noise folded from the other sidebands (4-5 %).
+  then SW_L (9.7-11.5 %), R_F (6.1-8.4 %) and the source's noise folded from the other sidebands
+  (3.8-5.0 %).
 - The OOB IIP3 (stretch row, 15 dBm) is high because the two tones at f_LO-40 and f_LO-85 MHz reach the Gm's
   gates only through the low Z_RF of the input bank. The model counts the Gm's third-order term alone, not
   the switches' nor second-order terms fed back through R_F.
