@@ -74,7 +74,7 @@ or upkeep.
      - medium
      - The LO benches run the generator, core and baseband network alone; faults aim at short benches (the
        model's fault at one corner, row nf_tt); the two configurations run side by side.
-     - CI wall and CPU time in the README; the last run (2892 s, 357 min of CPU) missed the aim and is open
+     - CI wall and CPU time in the README; the last run (2936 s, 365 min of CPU) missed the aim and is open
        in ``signoff/pending`` (ci_time, design notes 49)
    * - DR11
      - A one-port model drops the coupling that sets the in-band gain.
@@ -174,3 +174,12 @@ or upkeep.
      - None. The series L-C branch is a short only near 40 MHz, and no row covers other offsets. The
        datasheet shows it (design notes 48).
      - ``make datasheet-sweeps`` (the passband deck on the LNA and its switched-C copy)
+   * - R5-4
+     - The model bench timed the LO with a crossing finder and a per-bank skew of its own, beside
+       measure.lo's; the same figure name had two definitions. It also patched a leaf include into the
+       tone deck, and read lna_bench.inc with a second parser.
+     - low
+     - The model's LO timing comes from measure.lo (skew of all eight edges, the last five good periods);
+       prepare_deck takes a deck of the top cell; one reader of the bench files.
+     - ``tests/test_model_blocks.py`` (gate timing with unequal duties and edges in both orders, decks of
+       a leaf and of the top cell)

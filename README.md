@@ -62,10 +62,10 @@ LO run alone for 100 ns, start the tones at 100 ns and measure over 200-400 ns.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 2faf2b8,
-which holds this commit's cells, layout, benches, model and configurations (the commits after it change
-the documents, the labels of `doc/model_table.py`, a docstring of `model/lna.py` and two unit tests). It ran `make test`: the unit tests,
-and `signoff run` on `signoff/kulan_notch.toml` and on `signoff/lna_core.toml` side by side. It ended **SIGNOFF PASS** for both
+Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 64eda29,
+which holds this commit's cells, layout, benches, model and configurations (the commit after it changes
+only the documents). It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`
+and on `signoff/lna_core.toml` side by side. It ended **SIGNOFF PASS** for both
 configurations. The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
 `python3 doc/results_table.py build/signoff/kulan_notch`. The column lna_core says which view of the
 switch core the row's bench simulated, read from the netlists that signoff wrote for that run: `extracted`
@@ -87,10 +87,10 @@ fault.
 | lc_advantage | swc.advantage_db | >= 3 dB | 8.685 |  |  |  |  | extracted | met |
 | blocker | block.gain_drop_db | <= 1 dB | 0.05391 | 0.1022 | 0.055 | 0.05888 |  | extracted | met |
 | s11 | tone.s11_db | <= -8 dB | -10.75 | -8.963 | -9.548 | -11.65 |  | extracted | met |
-| nf | model.nf_db | <= 8 dB | 4.807 | 4.681 | 4.236 | 4.661 |  | extracted | met |
+| nf | model.nf_db | <= 8 dB | 4.807 | 4.681 | 4.237 | 4.661 |  | extracted | met |
 | power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
 | oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 29.34 | 27.32 | 28.14 | 27.63 |  | extracted | met |
-| model_agreement | model.gain_error_db | <= 1 dB | 0.03936 | 0.02346 | 0.05689 | 0.1263 |  | extracted | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.03938 | 0.02346 | 0.05682 | 0.1264 |  | extracted | met |
 | duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08932..0.5122 (30 samples) | extracted | met |
 | skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.4067..2.077 (30 samples) | extracted | met |
 | rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 26.5..26.9 (8 samples) | extracted | met |
@@ -129,14 +129,14 @@ in `doc/datasheet.md` and design notes 47-48. Open items are in `signoff/pending
 edge at ss_hot (beyond the specification's s11 row, which is met), the CI time below, and a find in the
 kit's models.
 
-Run time: this `.ci/run` took 2892 s (48.2 min) of wall time and 357 min of CPU (355 min user and 2 min
-system, as `times` printed) on this 8-core machine, of which kulan_notch's rows took 43.3 min of wall time
-and its faults 4.6 min. That misses CI's aim of 30 min and 200 min of CPU. The tree before the model
+Run time: this `.ci/run` took 2936 s (48.9 min) of wall time and 365 min of CPU (363 min user and 2 min
+system, as `times` printed) on this 8-core machine, of which kulan_notch's rows took 44.3 min of wall time
+and its faults 4.4 min. That misses CI's aim of 30 min and 200 min of CPU. The tree before the model
 (commit 1f43f2f) took 1434 s and 162 min of CPU in its own CI run, and the same benches ran about twice as
 slowly on the machine of this run: alone at tt, the tone bench took 4 min 54 s of CPU here against about
 2.75 min on the machine of that run, and the lo bench 3 min 45 s against about 1.6 min. The model adds
 five runs of the `model` bench (four corners, and the fault's run at tt) of 5 to 6 min each here, about
-30 min of the 357. Scaled by those two ratios, this run would have taken 21-27 min and 150-200 min of CPU
+30 min of the 365. Scaled by those two ratios, this run would have taken 21-27 min and 155-205 min of CPU
 on that machine; that is an estimate, not a measurement. `.ci/run` prints its CPU and wall time at the
 end, and the CI time stays open in `signoff/pending`.
 

@@ -77,9 +77,9 @@ to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 
 | blocker | block.gain_drop_db | <= 1 dB | 0.05391 | 0.1022 | 0.055 | 0.05888 |  | extracted | met |
 | s11 | tone.s11_db | <= -8 dB | -10.75 | -8.963 | -9.548 | -11.65 |  | extracted | met |
 | power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
-| nf | model.nf_db | <= 8 dB | 4.807 | 4.681 | 4.236 | 4.661 |  | extracted | met |
+| nf | model.nf_db | <= 8 dB | 4.807 | 4.681 | 4.237 | 4.661 |  | extracted | met |
 | oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 29.34 | 27.32 | 28.14 | 27.63 |  | extracted | met |
-| model_agreement | model.gain_error_db | <= 1 dB | 0.03936 | 0.02346 | 0.05689 | 0.1263 |  | extracted | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.03938 | 0.02346 | 0.05682 | 0.1264 |  | extracted | met |
 | duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08932..0.5122 (30 samples) | extracted | met |
 | skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.4067..2.077 (30 samples) | extracted | met |
 | bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none | met |
@@ -192,21 +192,21 @@ their parameters from the same netlists.
 |---|---|---|---|---|---|
 | gain at f_LO+5 MHz, model | dB | 6.874 | 6.822 | 8.074 | 6.849 |
 | gain at f_LO+5 MHz, transistors | dB | 6.835 | 6.799 | 8.017 | 6.723 |
-| model less transistors (row model_agreement, absolute) | dB | 0.03936 | 0.02346 | 0.05689 | 0.1263 |
+| model less transistors (row model_agreement, absolute) | dB | 0.03938 | 0.02346 | 0.05682 | 0.1264 |
 | gain at f_LO-40 MHz, model | dB | -18.87 | -14.9 | -16.08 | -17.71 |
 | gain at f_LO-40 MHz, transistors | dB | -19.81 | -14.66 | -15.79 | -18.53 |
 | rejection, model | dB | 25.74 | 21.73 | 24.16 | 24.56 |
 | rejection, transistors | dB | 26.64 | 21.46 | 23.81 | 25.25 |
 | S11 at f_LO+5 MHz, model | dB | -10.16 | -8.205 | -8.939 | -11.64 |
 | S11 at f_LO+5 MHz, transistors | dB | -10.75 | -8.963 | -9.548 | -11.65 |
-| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.807 | 4.681 | 4.236 | 4.661 |
+| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.807 | 4.681 | 4.237 | 4.661 |
 | OOB IIP3, tones at f_LO-40 and -85 MHz, model | dBm | 29.34 | 27.32 | 28.14 | 27.63 |
-| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.01735 | 0.02967 | 0.02537 | 0.0227 |
+| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.01735 | 0.02967 | 0.02536 | 0.0227 |
 | rejection without C_P, model | dB | 17.44 | 15.75 | 16.93 | 17.93 |
 | output noise from the source at f_LO+5 MHz | % | 33.06 | 34.03 | 37.7 | 34.19 |
 | ... from the source at the other sidebands | % | 4.393 | 3.789 | 4.718 | 4.994 |
 | ... from the Gm (drain and gate bias) | % | 42.13 | 43.77 | 38.32 | 40.82 |
-| ... from R_F | % | 6.943 | 6.067 | 6.578 | 8.405 |
+| ... from R_F | % | 6.943 | 6.067 | 6.578 | 8.406 |
 | ... from SW_L | % | 11.49 | 10.16 | 10.69 | 9.71 |
 | ... from SW_R | % | 0.7654 | 0.9507 | 0.6138 | 0.5925 |
 | ... from the match's losses | % | 0.9951 | 1.023 | 1.134 | 1.03 |

@@ -240,7 +240,7 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     covers offsets other than -40 MHz; the datasheet's rejection curve shows it.
 
 ## CI time
-49. `.ci/run` with the model took 2892 s and 357 min of CPU on 8 cores, against the aim of 30 min and
+49. `.ci/run` with the model took 2936 s and 365 min of CPU on 8 cores, against the aim of 30 min and
     200 min (the README's Run time). Cause: the machine of that run ran the same benches about twice as
     slowly as the one of the previous CI run (tone bench alone at tt: 4 min 54 s of CPU against about
     2.75 min; lo bench 3 min 45 s against about 1.6 min), and the model bench adds five runs of about
