@@ -1,5 +1,5 @@
 # kulan-notch: the main job, the tests and sign-off.
-#   make demo                      the tone bench at tt: gain, rejection and S11 of the whole LNA (schematic)
+#   make demo                      the tone bench at tt on the extracted core: gain, rejection and S11 of the whole LNA
 #   make test                      unit tests of measure/, model/ and doc/, and signoff run on every configuration in signoff/
 #   make sim BENCH=lo CORNER=tt    one bench at one corner while designing (no mismatch samples)
 #   make signoff                   signoff run on every configuration in signoff/

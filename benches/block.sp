@@ -8,15 +8,20 @@ kulan-notch block bench: in-band gain without and with a -5 dBm blocker at f_LO-
 .include lna_bench.inc
 .include lna_settled.inc
 * -40 dBm signal (EMF peak 6.325 mV); blocker -5 dBm available: EMF peak sqrt(8 x 50 x 0.316 mW) = 0.3557 V
+* the signal's offset goes to measure.block through tones.txt
 .param vblk = 0
-VSIG src1 0 dc 0 sin(0 6.325m {flo+5e6} {trf})
-VBLK src src1 dc 0 sin(0 {vblk} {flo-40e6} {trf})
-.tran 5p 400n 200n 5p
+.param foff_sig = 5e6
+.param foff_blk = -40e6
+.csparam foff_sig = {foff_sig}
+VSIG src1 0 dc 0 sin(0 6.325m {flo+foff_sig} {trf})
+VBLK src src1 dc 0 sin(0 {vblk} {flo+foff_blk} {trf})
+.tran 5p 300n 100n 5p
 .control
 set num_threads=1
 run
 set wrfile = block_ref.dat
 .include lna_wrdata.inc
+echo "foff_sig = $&const.foff_sig" > tones.txt
 alterparam vblk = 0.3557
 reset
 run

@@ -67,8 +67,9 @@ XCORE rfin rfout bbl0 bbl1 bbl2 bbl3 bbr0 bbr1 bbr2 bbr3 lo0 lo1 lo2 lo3 vdd vss
 
 .control
 set num_threads=1
-* 10 LO periods: the measure takes the last 5 good ones
-tran 1p 12n 0 2p
+* 10 LO periods: the measure takes the last 5 good ones; 5 ps steps read the skew of 2 ps steps (tt: 0.110
+* against 0.109 ps) in half the time
+tran 1p 12n 0 5p
 let gl0 = v(xcore.gl0)
 let gl1 = v(xcore.gl1)
 let gl2 = v(xcore.gl2)

@@ -8,9 +8,11 @@
 * ---- supplies and biases ----
 .param vswv = 0.30
 .param ibiasv = 200u
-* RF sources start at trf, after the LO has run alone: the LO's first, unordered pulses kick the 40 MHz
-* notch resonators (Q 20, 160 ns), which must have rung down before the tones' settling time begins
-.param trf = 100n
+* RF sources start at trf, with the LO, which lna_settled.inc starts in order; each deck's window begins
+* 100 ns after the tones (100-300 ns). The LO's start still moves the bias for about 100 ns (the baseband
+* capacitors settle to the switches' running offset through RFIN and the Gm): drift up to 3.7 mV
+* (blocker at ss_cold), within DR6's 5 mV
+.param trf = 0
 * VSW from a reference buffer (1 ohm); the pin must be driven from a low impedance, because RB returns
 * the Gm's DC current into it while the replica loop takes it as its reference
 VVSW vswr 0 {vswv}
@@ -24,17 +26,23 @@ VCLK  clks 0 pulse(0 {vdd} 0 50p 50p {0.25/flo-50p} {0.5/flo})
 RCLK  clks clk2x 100
 
 * ---- input: 50 ohm source (RS), current probe, fixed matching network, pad ----
-* R_RFIN = 50 ohm: the network only blocks DC and tunes out the input capacitance; the in-band input
-* resistance comes from the Gm's feedback resistor. Inductor Q 30 at 0.9 GHz, capacitor Q 100. LM = 10 nH tunes out
-* about 4 pF at RFIN (Gm gates, switch drains, pad).
+* A low-pass pi: CM at the board side, LM in series, RFIN's own 5.6 pF (Gm gates, switch drains, pad) at
+* the IP side, with CB blocking DC. The in-band input resistance comes from the Gm's feedback resistor
+* (RFIN is about 44 ohm || 5.6 pF); the pi matches it over 0.7-1.0 GHz and sends the LO's harmonics
+* (4 f_LO and up, from the switch edges) into RFIN's own capacitance rather than the antenna: 25 dB
+* less at 4 f_LO than the shunt-L, series-C network it replaced. Inductor Q 30 at 0.9 GHz, capacitors
+* Q 100.
 RS    src port 50
 VPORT port pin dc 0
-LM    pin lmr {lmatch}
-RLM   lmr 0 {2*3.14159265*0.9e9*lmatch/30}
 CB    pin cbr 100p
-RCB   cbr rfin {1/(2*3.14159265*0.9e9*100p*100)}
+RCB   cbr mnet {1/(2*3.14159265*0.9e9*100p*100)}
+CM    mnet cmr {cmatch}
+RCM   cmr 0 {1/(2*3.14159265*0.9e9*cmatch*100)}
+LM    mnet lmr {lmatch}
+RLM   lmr rfin {2*3.14159265*0.9e9*lmatch/30}
 CPADI rfin 0 0.3p
-.param lmatch = 10n
+.param cmatch = 4.3p
+.param lmatch = 8.8n
 
 * ---- output: pad, DC block, 50 ohm load (the next stage's input and the test port) ----
 CPADO rfout 0 0.2p

@@ -4,8 +4,9 @@ lo bench: LO generator, last buffers and switches on the baseband network, start
 * DR9: the divider comes up in the state that the first clock edges on the supply ramp leave it in, so the
 * cases start the clock 0, 1/4, 1/2 and 3/4 of an LO period (0 to 1.5 input periods) after t = 0 (s0..s3:
 * both divider phases against the clock, each from a rising and a falling first edge) and 5 ns after the
-* supply (late: the divider sits in its static power-up state first). Each case writes lo_<case>.dat with the
-* columns time vdd gl0 gl1 gl2 gl3 gr0 gr1 gr2 gr3, read by 'python3 -m measure.lo'.
+* supply (late: the divider sits in its static power-up state first). Case s0 runs 40 ns, for the duty loop to
+* settle, and writes lo_s0.dat (duty spread, skew and start); the other cases only show the start and write
+* start_<case>.dat. Columns time vdd gl0 gl1 gl2 gl3 gr0 gr1 gr2 gr3, read by 'python3 -m measure.lo'.
 * Prints power_lo_mw (average supply power over the last 10 ns of case s0).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -31,36 +32,39 @@ RCK ck_src clk2x 100
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-* case s0: clock from t = 0; also gives the LO power
-tran 1p 40n 0 2p
+* case s0: clock from t = 0; also gives the LO power. 5 ps steps read what 2 ps steps do (tt: 0.266 against
+* 0.268 %, 0.346 against 0.349 ps) in half the time
+tran 1p 40n 0 5p
 set wrfile = lo_s0.dat
 .include lo_wrdata.inc
 meas tran vdd_avg avg v(vdd) from=30n to=40n
 meas tran idd_avg avg i(vvdd) from=30n to=40n
 let power_lo_mw = -1000*vdd_avg*idd_avg
 print power_lo_mw
+* start cases, 28 ns: a start up to 20 ns (row lo_start) and five good periods after it; 10 ps steps give the
+* starts of 40 ns runs at 2 ps within 0.002 ns at tt and ss_cold
 * cases s1..s3: clock start delayed by 1, 2, 3 input periods' halves (quarter LO periods)
 alterparam tdfrac=0.5
 reset
-tran 1p 40n 0 2p
-set wrfile = lo_s1.dat
+tran 1p 28n 0 10p
+set wrfile = start_s1.dat
 .include lo_wrdata.inc
 alterparam tdfrac=1
 reset
-tran 1p 40n 0 2p
-set wrfile = lo_s2.dat
+tran 1p 28n 0 10p
+set wrfile = start_s2.dat
 .include lo_wrdata.inc
 alterparam tdfrac=1.5
 reset
-tran 1p 40n 0 2p
-set wrfile = lo_s3.dat
+tran 1p 28n 0 10p
+set wrfile = start_s3.dat
 .include lo_wrdata.inc
 * case late: clock 5 ns after the supply starts
 alterparam tdfrac=0
 alterparam tclk0=5n
 reset
-tran 1p 40n 0 2p
-set wrfile = lo_late.dat
+tran 1p 28n 0 10p
+set wrfile = start_late.dat
 .include lo_wrdata.inc
 .endc
 .end

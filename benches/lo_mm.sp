@@ -21,7 +21,8 @@ RCK ck_src clk2x 100
 
 .control
 set num_threads=1
-tran 1p 30n 0 2p
+* 5 ps steps, as case s0 of the lo bench
+tran 1p 30n 0 5p
 set wrfile = lo_s0.dat
 .include lo_wrdata.inc
 .endc

@@ -8,15 +8,21 @@ kulan-notch swc bench: the tone stimulus on the switched-LC LNA and on its switc
 .include ../cells/kulan_notch.spice
 .include lna_bench.inc
 .include lna_settled.inc
-* two -40 dBm tones (EMF peak 6.325 mV each)
-VSIG src1 0 dc 0 sin(0 6.325m {flo+5e6} {trf})
-VREJ src src1 dc 0 sin(0 6.325m {flo-40e6} {trf})
-.tran 5p 400n 200n 5p
+* two -40 dBm tones (EMF peak 6.325 mV each); the offsets go to measure.swc through tones.txt
+.param foff_sig = 5e6
+.param foff_rej = -40e6
+.csparam foff_sig = {foff_sig}
+.csparam foff_rej = {foff_rej}
+VSIG src1 0 dc 0 sin(0 6.325m {flo+foff_sig} {trf})
+VREJ src src1 dc 0 sin(0 6.325m {flo+foff_rej} {trf})
+.tran 5p 300n 100n 5p
 .control
 set num_threads=1
 run
 set wrfile = swc_lc.dat
 .include lna_wrdata.inc
+echo "foff_sig = $&const.foff_sig" > tones.txt
+echo "foff_rej = $&const.foff_rej" >> tones.txt
 alterparam lpkg = 1p
 alterparam rpkg = 1m
 reset

@@ -1,7 +1,7 @@
 kulan-notch passband sweep: whole LNA, f_LO 0.9 GHz, twelve -50 dBm tones at 5 to 60 MHz on one side of f_LO
-* Figures (python3 -m measure.sweep passband --t0 200e-9): gain_<m|p><offset>_db for each tone, drift_mv.
-* As in the tone bench: the LO runs alone from the settled bias, the tones start at {trf} (100 ns) and the
-* FFT window is 200-400 ns.
+* Figures (python3 -m measure.sweep passband --t0 100e-9): gain_<m|p><offset>_db for each tone, drift_mv.
+* As in the tone bench: from the settled bias the LO starts in order with the tones (trf = 0), and the FFT
+* window is 100-300 ns.
 * side = -1 puts the tones at f_LO-5 ... f_LO-60 MHz, side = +1 at f_LO+5 ... f_LO+60 MHz. One side a run, so
 * that no tone sits on the image (f_LO - offset) of another.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -31,7 +31,7 @@ V10 pb9  pb10 dc 0 sin(0 {vtone} {flo+side*50e6} {trf} 0 -1350)
 V11 pb10 pb11 dc 0 sin(0 {vtone} {flo+side*55e6} {trf} 0 -1650)
 V12 pb11 0    dc 0 sin(0 {vtone} {flo+side*60e6} {trf} 0 -1980)
 
-.tran 5p 400n 200n 5p
+.tran 5p 300n 100n 5p
 .control
 set num_threads=1
 run

@@ -158,8 +158,8 @@ or upkeep.
      - S11 at the upper band edge on the bench's fixed match: -7.29 dB at f_LO 1.0 GHz and -8.05 dB at
        0.95 GHz at ss_hot. The s11 row, at 0.9 GHz, is met.
      - medium
-     - None yet. The match belongs to the board, and a smaller shunt inductor would move every RF figure of
-       the sign-off run (design notes 47). Open in ``signoff/pending`` (s11_band_edge).
+     - Mended by the low-pass pi match of R6-6 (4.3 pF shunt, 8.8 nH series): -9.53 dB at f_LO 0.7 GHz
+       and -10.0 dB at 1.0 GHz at ss_hot (design notes 50).
      - ``make datasheet-sweeps`` (the tone bench over f_LO 0.7-1.0 GHz, tt and ss_hot)
    * - R5-2
      - The cell and the README gave R_F as about 550 ohm. It is 444 ohm at tt and 373-517 ohm over the
@@ -183,3 +183,27 @@ or upkeep.
        prepare_deck takes a deck of the top cell; one reader of the bench files.
      - ``tests/test_model_blocks.py`` (gate timing with unequal duties and edges in both orders, decks of
        a leaf and of the top cell)
+   * - R6-4
+     - CI's CPU: 365 min against 180, before any high-rejection search is added; a shortening held to
+       0.1 dB at 26.6 dB of rejection says little at 45 dB, and notch-width tones at 37.5 and 42.5 MHz sit
+       off the 200 ns window's 5 MHz grid.
+     - high
+     - A count of every bench's runs and their CPU first (design notes 52, README Run time). The
+       whole-LNA decks start the LO in order from design values and run 300 ns with looser time-step
+       tolerances; the lo bench's start cases run 28 ns, duty and skew from its settled case; no row,
+       corner, sample, fault or extracted view went. Each cut held against the deck it replaced at tt.
+       The high-rejection search is not built yet; its rows will take the width at 35 and 45 MHz.
+     - ``.ci/run`` (the CPU and wall time it prints; README Run time, from ``doc/run_time_table.py``)
+   * - R6-6
+     - The LO's emission at RFIN, measured by no row: -33.4 dBm at 4 f_LO into the 50 ohm source at tt
+       (-29.9 dBm at ss_hot), 13-17 dB above the receiver spurious-emission limits at the antenna.
+     - high
+     - Cause shown on the lo bench's circuit: every path hand-over draws 38-42 fC from RFIN, alike at all
+       four, so they add at 4 f_LO and its multiples, and the shunt-L, series-C match was a high-pass.
+       The match is now a low-pass pi (4.3 pF shunt, 8.8 nH series to RFIN's own 5.6 pF): 25 dB less at
+       4 f_LO, -54.6 dBm at the worst harmonic at ss_hot. At f_LO, in band, mismatch of the paths' timing
+       leaves up to -54.27 dBm in 8 samples (limit -57 dBm): open after three attempts (design notes 50
+       and 51).
+     - ``tone`` at every corner and its 8 mismatch samples (rows lo_emission_flo, lo_emission,
+       lo_emission_flo_mismatch, lo_emission_mismatch); ``tests/test_measure_tone.py`` (emission on known
+       powers)

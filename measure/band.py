@@ -39,7 +39,8 @@ def main(argv=None):
         args = cli.parser("measure.band", __doc__, window=True).parse_args(argv)
         t0, tw = cli.window(args)
         folder = cli.settled_folder(args)
-        figures = tone.analyse(folder / "band.dat", cli.flo(args), t0, tw, rej=False)
+        figures = tone.analyse(folder / "band.dat", cli.flo(args), t0, tw,
+                               tone.read_offsets(folder, ("foff_sig",)), rej=False)
         figures["power_gm_mw"], figures["power_lo_mw"] = power_split(
             (folder / "run.log").read_text(errors="replace"))
         cli.emit(figures)

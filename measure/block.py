@@ -14,8 +14,9 @@ def main(argv=None):
         args = cli.parser("measure.block", __doc__, flo_default=0.9e9, window=True).parse_args(argv)
         t0, tw = cli.window(args)
         folder, flo = cli.settled_folder(args), cli.flo(args, 0.9e9)
-        ref = tone.analyse(folder / "block_ref.dat", flo, t0, tw, rej=False)
-        blk = tone.analyse(folder / "block_blk.dat", flo, t0, tw, rej=False)
+        offsets = tone.read_offsets(folder, ("foff_sig",))
+        ref = tone.analyse(folder / "block_ref.dat", flo, t0, tw, offsets, rej=False)
+        blk = tone.analyse(folder / "block_blk.dat", flo, t0, tw, offsets, rej=False)
         figures = {"gain_ref_db": ref["gain_db"], "gain_blk_db": blk["gain_db"],
                    "gain_drop_db": ref["gain_db"] - blk["gain_db"],
                    "drift_ref_mv": ref["drift_mv"], "drift_blk_mv": blk["drift_mv"]}

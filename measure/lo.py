@@ -1,11 +1,13 @@
-"""LO bench: every lo_*.dat in the folder (columns time vdd gl0..gl3 gr0..gr3: the switch-gate
-voltages of the input bank gl and the output bank gr), default flo 1.0 GHz, T = 1/flo.
+"""LO bench: the settled records lo_*.dat and the start records start_*.dat in the folder (columns
+time vdd gl0..gl3 gr0..gr3: the switch-gate voltages of the input bank gl and the output bank gr),
+default flo 1.0 GHz, T = 1/flo. A start record runs only until its LO has started, so its balance
+is not read.
 
 VDD is the last value of vdd; a gate is high above VDD/2 (crossings interpolated linearly).
 LO periods: a grid of T-long periods, each starting T/8 before a rising edge of gl0, anchored on the
 last rising edge of gl0 and run to the end of the record. A period is good when, on both banks,
 each gate rises exactly once in it, the four rise in path order 0, 1, 2, 3, and each pulse (rise to
-the next fall) lasts 20-27 % of T. Per file:
+the next fall) lasts 20-27 % of T. Per record:
   start_ns        = t_start - t90: t90 = first time vdd >= 0.9 VDD; t_start = the gl0 rise of the first
                     period of the final run of good periods (the run that reaches the record end),
                     or t90 if that run reaches back to t90 or to the record start
@@ -14,8 +16,9 @@ the next fall) lasts 20-27 % of T. Per file:
   skew_ps         = over the last 5 good periods: e = t_rise - k T/4 for the gate of path k, folded
                     into one period about the circular mean of all e, averaged per gate; the largest
                     |e_g - mean of the eight e_g|, in ps (both banks about one common mean)
-Prints the worst over files as start_ns, duty_spread_pct, skew_ps, and per file <stem>_duty_<gate>_pct,
-<stem>_start_ns, <stem>_duty_spread_pct, <stem>_skew_ps. Fails if no file, or if a record never
+Prints start_ns, the worst over all records, and duty_spread_pct and skew_ps, the worst over the settled
+records; per settled record <stem>_duty_<gate>_pct, <stem>_start_ns, <stem>_duty_spread_pct,
+<stem>_skew_ps, and per start record <stem>_ns. Fails if there is no settled record, or if a record never
 starts (its last complete period is bad) or holds fewer than 5 good periods in its final run.
 """
 import re
@@ -121,15 +124,17 @@ def main(argv=None):
     def body(argv):
         args = cli.parser("measure.lo", __doc__, flo_default=1.0e9).parse_args(argv)
         folder, flo = cli.folder(args), cli.flo(args, 1.0e9)
-        files = sorted(folder.glob("lo_*.dat"))
-        if not files:
+        settled = sorted(folder.glob("lo_*.dat"))
+        if not settled:
             raise MeasureError(f"no lo_*.dat in {folder}")
-        per = {f.stem: analyse(f, flo) for f in files}
-        figures = {name: max(r[name] for r in per.values())
-                   for name in ("start_ns", "duty_spread_pct", "skew_ps")}
+        per = {f.stem: analyse(f, flo) for f in settled}
+        starts = {f.stem: analyse(f, flo)["start_ns"] for f in sorted(folder.glob("start_*.dat"))}
+        figures = {"start_ns": max([r["start_ns"] for r in per.values()] + list(starts.values()))}
+        figures.update({name: max(r[name] for r in per.values()) for name in ("duty_spread_pct", "skew_ps")})
         for stem, r in per.items():
             tag = re.sub(r"\W", "_", stem)
             figures.update({f"{tag}_{name}": value for name, value in r.items()})
+        figures.update({re.sub(r"\W", "_", stem) + "_ns": value for stem, value in starts.items()})
         cli.emit(figures)
         return 0
     return cli.run("measure.lo", body, argv)

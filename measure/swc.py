@@ -14,8 +14,9 @@ def main(argv=None):
         args = cli.parser("measure.swc", __doc__, flo_default=0.9e9, window=True).parse_args(argv)
         t0, tw = cli.window(args)
         folder, flo = cli.settled_folder(args), cli.flo(args, 0.9e9)
-        lc = tone.analyse(folder / "swc_lc.dat", flo, t0, tw)
-        sc = tone.analyse(folder / "swc_sc.dat", flo, t0, tw)
+        offsets = tone.read_offsets(folder)
+        lc = tone.analyse(folder / "swc_lc.dat", flo, t0, tw, offsets)
+        sc = tone.analyse(folder / "swc_sc.dat", flo, t0, tw, offsets)
         figures = {"rej_lc_db": lc["rej_db"], "rej_sc_db": sc["rej_db"],
                    "advantage_db": lc["rej_db"] - sc["rej_db"],
                    "drift_lc_mv": lc["drift_mv"], "drift_sc_mv": sc["drift_mv"]}

@@ -38,7 +38,7 @@ F_TX = F_LO - 40e6
 F_TX2 = F_LO - 85e6
 P_BLOCKER_DBM = -5.0
 SIDEBANDS = 40
-TONE_T0, TONE_TW = 200e-9, 200e-9
+TONE_T0, TONE_TW = 100e-9, 200e-9
 
 
 def conductance_waves(gate_waves, vg_curve, g_curve):
@@ -123,9 +123,13 @@ def tone_deck(root, header, netlist):
 
 
 def tone_figures(folder):
-    """The transistors' figures from the tone record, as the tone bench's measurement makes them."""
-    from measure.tone import analyse, check_drift
-    figures = analyse(folder / "tone.dat", F_LO, TONE_T0, TONE_TW)
+    """The transistors' figures from the tone record, as the tone bench's measurement makes them; the
+    deck's tone offsets must be the ones the model is solved at."""
+    from measure.tone import analyse, check_drift, read_offsets
+    offsets = read_offsets(folder)
+    if not (math.isclose(F_LO + offsets["foff_sig"], F_SIG) and math.isclose(F_LO + offsets["foff_rej"], F_TX)):
+        raise ModelError(f"the tone deck's offsets {offsets} are not the model's {F_SIG - F_LO:g}, {F_TX - F_LO:g} Hz")
+    figures = analyse(folder / "tone.dat", F_LO, TONE_T0, TONE_TW, offsets)
     check_drift(figures)
     return {"tr_gain_db": figures["gain_db"], "tr_gain_m40_db": figures["gain_db"] - figures["rej_db"],
             "tr_rej_db": figures["rej_db"], "tr_s11_db": figures["s11_db"]}
@@ -151,7 +155,7 @@ def main():
         deck = tone_deck(root, corner.header, corner.netlist)
         # the whole LNA's transient runs beside the block simulations, one ngspice thread each
         with ThreadPoolExecutor(max_workers=1) as pool:
-            tone = pool.submit(blocks.run, deck, corner.dir / "tone", "tone", ("tone.dat",))
+            tone = pool.submit(blocks.run, deck, corner.dir / "tone", "tone", ("tone.dat", "tones.txt"))
             params = {name: make(corner) for name, make in blocks.BLOCKS.items()}
             lna = build_model(params, root, temp_c)
             figures = model_figures(lna)

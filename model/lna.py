@@ -18,7 +18,7 @@ Z0 = 50.0
 PATHS = range(4)
 CORE_NODES = ["rfin", "rfout"] + [f"bbl{k}" for k in PATHS] + [f"bbr{k}" for k in PATHS]
 BBNET_NODES = [f"bbl{k}" for k in PATHS] + [f"bbr{k}" for k in PATHS] + [f"lsh{k}" for k in PATHS]
-NODES = ["pin", "rfin", "rfout", "load"] + CORE_NODES[2:] + [f"lsh{k}" for k in PATHS]
+NODES = ["pin", "mnet", "rfin", "rfout", "load"] + CORE_NODES[2:] + [f"lsh{k}" for k in PATHS]
 
 
 # BENCH NETWORK FROM ITS SPICE FILES
@@ -76,7 +76,8 @@ def read_elements(path, names):
     return values
 
 
-BENCH_ELEMENTS = ["rs", "lm", "rlm", "cb", "rcb", "cpadi", "cpado", "cdc", "rload", "lpkg", "rpkg", "vswv"]
+BENCH_ELEMENTS = ["rs", "cb", "rcb", "cm", "rcm", "lm", "rlm", "cpadi", "cpado", "cdc", "rload", "lpkg", "rpkg",
+                  "vswv"]
 TOP_ELEMENTS = ["cwrfin", "cwrfout"]
 
 
@@ -126,8 +127,8 @@ class Lna:
         b = self.bench
         c = Circuit(NODES, self.f_lo, self.sidebands)
         c.add_branch("pin", None, lambda f: 1 / b["rs"])
-        c.add_branch("pin", None, lambda f: 1 / (b["rlm"] + 2j * np.pi * f * b["lm"]))
-        c.add_branch("pin", "rfin", lambda f: 1 / (b["rcb"] + 1 / (2j * np.pi * f * b["cb"])))
+        for a, node, _, z in self.match_branches():
+            c.add_branch(a, node, lambda f, z=z: 1 / z(f))
         c.add_branch("rfin", None, lambda f: 2j * np.pi * f * (b["cpadi"] + b["cwrfin"]) + 1 / self.rb_ohm)
         c.add_branch("rfout", None, lambda f: 2j * np.pi * f * (b["cpado"] + b["cwrfout"]))
         c.add_branch("rfout", "load", lambda f: 2j * np.pi * f * b["cdc"])
@@ -141,6 +142,14 @@ class Lna:
             c.add_switch("rfin", f"bbl{k}", self.g_l[k])
             c.add_switch("rfout", f"bbr{k}", self.g_r[k])
         return c
+
+    def match_branches(self):
+        """The bench's match as branches (node, node or None for VSS, loss resistance, impedance of f):
+        CB from the port, CM to VSS, LM on to RFIN, each with its loss resistor in series."""
+        b = self.bench
+        return [("pin", "mnet", b["rcb"], lambda f: b["rcb"] + 1 / (2j * np.pi * f * b["cb"])),
+                ("mnet", None, b["rcm"], lambda f: b["rcm"] + 1 / (2j * np.pi * f * b["cm"])),
+                ("mnet", "rfin", b["rlm"], lambda f: b["rlm"] + 2j * np.pi * f * b["lm"])]
 
     # small-signal figures
 
@@ -185,9 +194,8 @@ class Lna:
         s0 = self.sidebands
         src = np.abs(h["pin"]) ** 2 * kt4 / b["rs"]
         parts = {"source": src[s0], "source_sidebands": np.sum(src) - src[s0]}
-        parts["match"] = np.sum(np.abs(h["pin"]) ** 2 * kt4 * b["rlm"] / np.abs(b["rlm"] + 1j * w * b["lm"]) ** 2
-                                + np.abs(h["pin"] - h["rfin"]) ** 2 * kt4 * b["rcb"]
-                                / np.abs(b["rcb"] + 1 / (1j * w * b["cb"])) ** 2)
+        parts["match"] = sum(np.sum(np.abs(h[a] - (h[node] if node else 0)) ** 2 * kt4 * r / np.abs(z(fn)) ** 2)
+                             for a, node, r, z in self.match_branches())
         parts["rb"] = np.sum(np.abs(h["rfin"]) ** 2) * kt4 / self.rb_ohm
         parts["package"] = sum(np.sum(np.abs(h[f"lsh{k}"]) ** 2 * kt4 * b["rpkg"]
                                       / np.abs(b["rpkg"] + 1j * w * b["lpkg"]) ** 2) for k in PATHS)

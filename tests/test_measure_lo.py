@@ -1,4 +1,4 @@
-"""Known answers for measure.lo: duty, skew, start and the worst over banks and files."""
+"""Known answers for measure.lo: duty, skew, start and the worst over banks and records."""
 import numpy as np
 import pytest
 from conftest import write_dat
@@ -70,6 +70,36 @@ def test_worst_file_either_order(tmp_path, measure, order):
     assert fig["skew_ps"] == pytest.approx(15 * 7 / 8, abs=0.2)
     assert fig["duty_spread_pct"] == pytest.approx(1.5, abs=0.02)
     assert fig["start_ns"] == pytest.approx(5 + 3 - 1.8, abs=0.01)     # first 3 periods out of order
+
+
+@pytest.mark.parametrize("later", ["lo_a", "start_b"])
+def test_start_records_give_start_only(tmp_path, measure, later):
+    swaps = {"lo_a": 6, "start_b": 3} if later == "lo_a" else {"lo_a": 3, "start_b": 6}
+    write_dat(tmp_path / "lo_a.dat", lo_record(late={"gr2": 15e-12}, swapped=swaps["lo_a"]))
+    write_dat(tmp_path / "start_b.dat", lo_record(late={"gl1": 40e-12}, swapped=swaps["start_b"]))
+    code, fig, _ = measure("lo", "--dir", tmp_path)
+    assert code == 0
+    assert fig["start_ns"] == pytest.approx(5 + 6 - 1.8, abs=0.01)     # the later of the two
+    assert fig["lo_a_start_ns"] == pytest.approx(5 + swaps["lo_a"] - 1.8, abs=0.01)
+    assert fig["start_b_ns"] == pytest.approx(5 + swaps["start_b"] - 1.8, abs=0.01)
+    assert fig["duty_spread_pct"] == pytest.approx(1.5, abs=0.02)     # lo_a's balance, not start_b's 4 %
+    assert fig["skew_ps"] == pytest.approx(15 * 7 / 8, abs=0.2)
+    assert [name for name in fig if name.startswith("start_b")] == ["start_b_ns"]
+
+
+def test_start_record_alone_or_bad(tmp_path, measure):
+    write_dat(tmp_path / "start_b.dat", lo_record())
+    code, fig, err = measure("lo", "--dir", tmp_path)
+    assert code == 1 and fig == {} and "lo_*.dat" in err
+    write_dat(tmp_path / "lo_a.dat", lo_record())
+    write_dat(tmp_path / "start_b.dat", lo_record(periods=12, swapped=8))
+    code, fig, err = measure("lo", "--dir", tmp_path)
+    assert code == 1 and fig == {} and "start_b.dat" in err and "good LO periods" in err
+    cols = lo_record()
+    del cols["gr3"]
+    write_dat(tmp_path / "start_b.dat", cols)
+    code, fig, err = measure("lo", "--dir", tmp_path)
+    assert code == 1 and fig == {} and "gr3" in err
 
 
 @pytest.mark.parametrize("bad", [{"swapped": 4}, {"wide": 4}])

@@ -11,16 +11,27 @@ ROOT = Path(__file__).resolve().parents[1]
 A = 6.32e-3                                   # -40 dBm available: EMF amplitude of the 50 ohm source
 
 
+@pytest.fixture(autouse=True)
+def offsets(tmp_path):
+    """The tone offsets that a deck writes beside its record (tones.txt), as the tone deck's."""
+    path = tmp_path / "tones.txt"
+    path.write_text("foff_sig = 5E+06\nfoff_rej = -4E+07\n")
+    return path
+
+
 def record(flo=0.9e9, g_sig=1.0, g_rej=0.1, z=50.0, iport_sign=1, dc_out=0.012, ramp=0.0,
-           ramp_col="dc_bbr3", t_end=300e-9, rej=True, ramps=None):
+           ramp_col="dc_bbr3", t_end=300e-9, rej=True, ramps=None, f_rej_offset=-40e6, lo_out=None,
+           lo_load=None, step=8e-12):
     """A tone.dat record: a resistive port z, load = gain x available voltage at each tone, bias
     probes with baseband tones (5 and 40 MHz) and RF ripple, and linear ramps over the window
-    (`ramp` volts on `ramp_col`, or {column: volts})."""
+    (`ramp` volts on `ramp_col`, or {column: volts}). lo_out {k: amperes}: a current at k flo that the
+    IP sends out into the source (iport, which flows into the port, goes negative); lo_load {k: volts}:
+    a voltage at k flo across the load. Time steps are uniform on 0.5-1.5 x `step`."""
     rng = np.random.default_rng(7)
-    t = np.concatenate(([0.0], np.cumsum(rng.uniform(4e-12, 12e-12, int(t_end / 8e-12) + 10))))
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(step / 2, 1.5 * step, int(t_end / step) + 10))))
     t = t[t <= t_end]
     t[-1] = t_end
-    fs, fr = flo + 5e6, flo - 40e6
+    fs, fr = flo + 5e6, flo + f_rej_offset
     sig = A * np.cos(2 * np.pi * fs * t + 0.3)
     rjt = A * np.cos(2 * np.pi * fr * t + 1.1) if rej else 0 * t
     src = sig + rjt
@@ -30,6 +41,10 @@ def record(flo=0.9e9, g_sig=1.0, g_rej=0.1, z=50.0, iport_sign=1, dc_out=0.012, 
         bb = 5e-3 * np.sin(2 * np.pi * 5e6 * t + k) + 3e-3 * np.cos(2 * np.pi * 40e6 * t + k)
         cols[name] = 0.5 + bb + 0.02 * np.cos(2 * np.pi * fs * t + k)
     cols["dc_rfout"] += 0.35 + dc_out - 0.5
+    for k, amps in (lo_out or {}).items():
+        cols["iport"] = cols["iport"] - amps * np.cos(2 * np.pi * k * flo * t + 0.2 * k)
+    for k, volts in (lo_load or {}).items():
+        cols["load"] = cols["load"] + volts * np.sin(2 * np.pi * k * flo * t)
     for col, volts in (ramps or {ramp_col: ramp}).items():
         cols[col] = cols[col] + volts * (t - 100e-9) / 200e-9
     return cols
@@ -98,7 +113,8 @@ def test_blocker_on_a_probe_is_not_drift(tmp_path, measure):
 def test_single_tone_option(tmp_path, measure):
     write_dat(tmp_path / "tone.dat", record(rej=False, g_sig=2.0))
     code, fig, _ = measure("tone", "--dir", tmp_path, "--tones", "sig")
-    assert code == 0 and set(fig) == {"gain_db", "s11_db", "dc_out_mv", "drift_mv"}
+    assert code == 0 and "rej_db" not in fig
+    assert {"gain_db", "s11_db", "dc_out_mv", "drift_mv", "lo_emission_dbm"} <= set(fig)
     assert fig["gain_db"] == pytest.approx(6.02, abs=0.02)
     code, fig, err = measure("tone", "--dir", tmp_path)               # no tone at f_rej
     assert code == 1 and fig == {} and "rejection" in err
@@ -196,3 +212,55 @@ def test_operating_point_fallback_or_no_log_fails(tmp_path, measure):
     (tmp_path / "run.log").unlink()
     code, fig, err = measure("tone", "--dir", tmp_path)
     assert code == 1 and fig == {} and "run.log" in err
+
+
+def test_offsets_come_from_the_deck(tmp_path, measure, offsets):
+    write_dat(tmp_path / "tone.dat", record(g_rej=0.05, f_rej_offset=-45e6))
+    code, fig, _ = measure("tone", "--dir", tmp_path)                  # the file says -40 MHz: no tone
+    assert code == 1 and fig == {}
+    offsets.write_text("foff_sig = 5E+06\nfoff_rej = -4.5E+07\n")
+    code, fig, _ = measure("tone", "--dir", tmp_path)
+    assert code == 0 and fig["rej_db"] == pytest.approx(26.02, abs=0.05)
+
+
+@pytest.mark.parametrize("text", [None, "foff_sig = 5E+06\n", "foff_sig = 5E+06\nfoff_rej = \n",
+                                  "foff_sig = 5E+06\nfoff_rej = -4E+07\nfoff_rej = -4E+07\n",
+                                  "foff_sig 5E+06\nfoff_rej = -4E+07\n"])
+def test_offsets_missing_or_garbled_fail(tmp_path, measure, offsets, text):
+    write_dat(tmp_path / "tone.dat", record())
+    if text is None:
+        offsets.unlink()
+    else:
+        offsets.write_text(text)
+    code, fig, err = measure("tone", "--dir", tmp_path)
+    assert code == 1 and fig == {} and "tones.txt" in err
+
+
+def test_emission_known_powers(tmp_path, measure):
+    # 2 mA into 50 ohm: 25 ohm x 4e-6 A^2 = 0.1 mW = -10 dBm; 1 mA: -16.02 dBm; 0.1 V on 50 ohm: -10 dBm
+    write_dat(tmp_path / "tone.dat", record(lo_out={1: 0.5e-3, 4: 2e-3, 8: 1e-3}, lo_load={4: 0.1}, step=2e-12))
+    code, fig, _ = measure("tone", "--dir", tmp_path)
+    assert code == 0
+    assert fig["emis_src_h4_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert fig["emis_src_h8_dbm"] == pytest.approx(-16.02, abs=0.05)
+    assert fig["lo_emission_flo_dbm"] == pytest.approx(-22.04, abs=0.05)
+    assert fig["lo_emission_dbm"] == pytest.approx(-10.0, abs=0.05) and fig["lo_emission_h"] == 4
+    assert fig["emis_load_h4_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert fig["load_emission_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert fig["emis_src_h3_dbm"] < -100
+    assert max(int(n[len("emis_src_h"):-len("_dbm")]) for n in fig if n.startswith("emis_src_h")) == 14
+
+
+@pytest.mark.parametrize("lo_out, worst, k", [({2: 1e-3, 12: 2e-3}, -10.0, 12), ({2: 2e-3, 12: 1e-3}, -10.0, 2)])
+def test_emission_worst_harmonic_either_order(tmp_path, measure, lo_out, worst, k):
+    write_dat(tmp_path / "tone.dat", record(lo_out={1: 4e-3, **lo_out}, step=2e-12))   # f_LO itself is not in the worst
+    code, fig, _ = measure("tone", "--dir", tmp_path)
+    assert code == 0 and fig["lo_emission_dbm"] == pytest.approx(worst, abs=0.05) and fig["lo_emission_h"] == k
+    assert fig["lo_emission_flo_dbm"] == pytest.approx(-3.98, abs=0.05)
+
+
+def test_emission_harmonics_follow_flo(tmp_path, measure):
+    write_dat(tmp_path / "tone.dat", record(flo=0.7e9, lo_out={18: 2e-3}, step=2e-12))    # 12.6 GHz, the last one
+    code, fig, _ = measure("tone", "--dir", tmp_path, "--flo", "0.7e9")
+    assert code == 0 and fig["lo_emission_dbm"] == pytest.approx(-10.0, abs=0.1) and fig["lo_emission_h"] == 18
+    assert "emis_src_h19_dbm" not in fig

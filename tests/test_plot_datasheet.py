@@ -32,7 +32,8 @@ def test_known_curves():
     sc = data["passband_sc"][0]
     assert pd.rejection(sc["tt"])[-40] == pytest.approx(12) and pd.rejection(sc["ss_hot"])[-40] == pytest.approx(10)
     flo = data["tone_flo"][0]
-    assert flo["tt"][0.85] == (6.25, 23, -10) and flo["ss_hot"][1.0] == (5.5, 21, -10) and len(flo["tt"]) == 7
+    assert flo["tt"][0.85] == (6.25, 23, -10, -67, -58) and flo["ss_hot"][1.0] == (5.5, 21, -10, -69, -58)
+    assert len(flo["tt"]) == 7
     assert data["band_power"][0] == {"power_gm_mw": 20.5, "power_lo_mw": 36.2, "power_mw": 56.7}
 
 
@@ -43,7 +44,7 @@ def test_schematic_view_is_read():
 
 def test_plots_small_and_readme_names_the_runs(logs, tmp_path):
     text = pd.plot(pd.load(logs), tmp_path / "plots")
-    for name in ("passband_gain.png", "passband_rejection.png", "flo_sweep.png"):
+    for name in ("passband_gain.png", "passband_rejection.png", "flo_sweep.png", "emission.png"):
         png = tmp_path / "plots" / name
         assert png.read_bytes()[:4] == b"\x89PNG" and png.stat().st_size < 100_000
         assert name in text
@@ -60,6 +61,7 @@ def test_plots_small_and_readme_names_the_runs(logs, tmp_path):
     ("tone_flo", "Not a sign-off.", "Killed", "cut"),
     ("band_power", ", power_lo_mw=36.2", "", "no figure power_lo_mw"),
     ("tone_flo", "rej_db=22, s11_db=-10,", "rej_db=22,", "no figure s11_db"),
+    ("tone_flo", ", lo_emission_dbm=-58\n", "\n", "no figure lo_emission_dbm"),
     ("tone_flo", "tone tt flo=850000000.0:", "tone tt flo=8.5e8x:", "not a number"),
     ("tone_flo", "tone tt flo=850000000.0:", "tone ss_cold flo=850000000.0:", "no run at f_LO 0.85"),
 ])

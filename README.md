@@ -14,7 +14,7 @@ gives the noise figure, the out-of-band IIP3 and the gain against the transistor
 ## Block diagram
 
 ```
- 50 ohm --[match: 10 nH shunt, 100 pF series]-- RFIN --+---[ lna_gm: inverter Gm, R_F 444 ohm ]---+-- RFOUT --[DC block]-- 50 ohm
+ 50 ohm --[low-pass match: 4.3 pF, 8.8 nH]----- RFIN --+---[ lna_gm: inverter Gm, R_F 444 ohm ]---+-- RFOUT --[DC block]-- 50 ohm
                                           RB to VSW   |     ^ VGN (IBIAS mirror)  ^ VGP (DC loop)  |
                                                       +--[SW_L k]-- BBLk --C_SH1k (36.4 pF)-- LSHk --(package 396 nH, Q 20)-- VSS
                                                       |              |-- C_Pk (40 pF) -- VSS
@@ -42,7 +42,7 @@ gives the noise figure, the out-of-band IIP3 and the gain against the transistor
 
 | pin | what | at the bench |
 |---|---|---|
-| RFIN | RF input; DC at VSW through RB | 50 ohm source through the match (10 nH shunt, 100 pF series), 0.3 pF pad |
+| RFIN | RF input; DC at VSW through RB | 50 ohm source through the match (100 pF DC block, 4.3 pF shunt, 8.8 nH series: a low-pass pi with RFIN's own 5.6 pF), 0.3 pF pad |
 | RFOUT | RF output; DC within 100 mV of VSW | 0.2 pF pad, DC block, 50 ohm (the next stage) |
 | CLK2X | clock at 2 f_LO, rail to rail; AC-coupled inside | 50 ps edges behind 100 ohm |
 | IBIAS | bias current into the pin, 200 uA | a current source from the board's VDD with 1 Mohm across it; in the whole-LNA start-up a resistor-referenced PMOS mirror that rises with the supply |
@@ -57,8 +57,9 @@ f_LO 0.7-1.0 GHz; -40 to 85 C; the corners are those of the locked limits file (
 -40 C with 1.71 V; ff at -40 C with 1.89 V; passives moving with the transistors).
 
 The bench around the IP (`benches/lna_bench.inc`, `benches/package.inc`) holds all of the above. The RF decks
-(`lna_settled.inc`) start from the settled bias (`.ic` at VSW on RFIN, RFOUT and the baseband nodes), let the
-LO run alone for 100 ns, start the tones at 100 ns and measure over 200-400 ns.
+(`lna_settled.inc`) start from the settled bias (`.ic` at VSW on RFIN, RFOUT and the baseband nodes) with the
+LO in order (`.ic` on its divider latches and duty loop at design values), start the tones with the LO and
+measure over 100-300 ns.
 
 ## Results
 

@@ -44,7 +44,7 @@ leakage sits.
 | supplies VDD, VDDLO | 1.71-1.89 V |
 | temperature | -40 to 85 C |
 | IBIAS, VSW | 200 uA, 0.30 V |
-| source and load | 50 ohm; input match off chip: 10 nH shunt, 100 pF series (the bench's) |
+| source and load | 50 ohm; input match off chip: 100 pF DC block, 4.3 pF shunt, 8.8 nH series to RFIN (the bench's low-pass pi) |
 
 The figures below are at the bench of `benches/lna_bench.inc` and `benches/package.inc`: the match above,
 0.3 pF and 0.2 pF pads, a DC block and 50 ohm at RFOUT, 1 nH and 0.3 ohm on each supply pin, VSW 0.30 V
@@ -155,7 +155,7 @@ f_LO - 40 MHz, tt and ss_hot.
 
 The band bench at f_LO 1.0 GHz, tt, from `make datasheet-sweeps` (extracted lna_core). `measure.band`
 splits the deck's power_mw by pin from the deck's own measures (mean current of each board supply over
-200-400 ns, times the board voltage):
+100-300 ns, times the board voltage):
 
 | supply pin | what it feeds | power |
 |---|---|---|

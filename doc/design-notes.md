@@ -232,7 +232,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     both corners. The specification's s11 row is at f_LO 0.9 GHz and is met at every corner. Cause: the
     match resonates below the band (S11 -20.9 dB at 0.7 GHz, tt), so the upper band edge sees the input
     capacitance untuned. Not mended here: the match belongs to the board, and a smaller shunt inductor
-    would move every RF figure of the sign-off run. Listed in `signoff/pending` (s11_band_edge).
+    would move every RF figure of the sign-off run. Listed in `signoff/pending` (s11_band_edge) until the
+    low-pass match of note 50 mended it.
 48. The notch is narrow: 40 MHz below f_LO the switched-LC LNA rejects 26.6 dB at tt against 18.0 dB for
     its switched-C copy, but from 50 to 60 MHz below f_LO it rejects 10.8-14.5 dB, less than the copy's
     19.9-23.5 dB (at +40 MHz 23.5 dB against 15.8 dB). The series resonance of C_SH1 and the package
@@ -247,3 +248,93 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     5-6 min each (four corners and the fault's run at tt; its own tone transient is most of each). The
     fault is held to one corner (row nf_tt) for this reason. Not mended: no bench or row was cut. Open in
     `signoff/pending` (ci_time).
+
+## LO emission at the RF ports
+50. The LO's harmonics left the IP at RFIN 13-17 dB above the receiver spurious-emission limits at the
+    antenna ("3GPP TS 36.101, E-UTRA UE radio transmission and reception", Section 7.9: -57 dBm below 1 GHz,
+    -47 dBm above). The tone bench's records (extracted core, f_LO 0.9 GHz, no mismatch) gave, into the
+    50 ohm source, -33.4, -33.1 and -34.6 dBm at 4, 8 and 12 f_LO, -46.1 dBm at 2 f_LO, -46.2 dBm at
+    14 f_LO and -65.4 dBm at f_LO at tt (`measure.tone` now prints these as emis_src_h<k>_dbm).
+    Cause, shown in a scratch copy of the lo bench's circuit at tt (f_LO 1.0 GHz, RFIN held at VSW through
+    50 ohm, its current recorded over the last five periods): every hand-over from path k to path k+1 draws
+    38-42 fC from RFIN within T/8 of the edge, and the switches return it between edges. The four
+    hand-overs are alike, so the packets add at 4 f_LO and its multiples (160 uA at 4 f_LO and 163 uA at
+    8 f_LO into the 50 ohm), and their small even-against-odd difference (the CLK and CLKB paths) gives
+    2 f_LO (27 uA). The packets have one sign at every hand-over, so they are more than the residue of
+    two opposite edges that fail to cancel; at the gates the rise is 53 ps and the fall 47 ps (10-90 %),
+    and the pulses overlap by 2.8 ps at 0.75 V (VSW plus the threshold) and leave a 5.8 ps gap at VDD/2.
+    Equal edges and compensating charge were not tried. The old match (10 nH
+    shunt at the board side, 100 pF in series) is a high-pass and handed it to the source: in the model's
+    nodal solution a current at RFIN reaches the source 28.0 dB down at 4 f_LO at tt.
+    Fix: a low-pass pi match, 4.3 pF shunt at the board side and 8.8 nH in series to RFIN, whose own
+    5.6 pF (Gm gates, switch drains, pad) closes the pi; CB (100 pF) still blocks DC. It was sized on the
+    model (RFIN is about 44 ohm || 5.6 pF in band at tt), for the worst S11 over 0.7-1.0 GHz at the four
+    corners while keeping the rejection at 0.9 GHz and cutting 2 f_LO by at least 6 dB and 4 f_LO by at
+    least 20 dB. In the model a current at RFIN now reaches the source 53.3 dB down at 4 f_LO (tt).
+    Tone bench (extracted core, `signoff sim ... tone`): at tt gain 7.16 dB (6.83 before), rejection
+    27.30 dB (26.64), S11 -18.4 dB (-10.75); at ss_hot 7.19 dB, 22.00 dB (21.46) and -16.1 dB (-8.96).
+    Into the source at tt: -65.6 dBm at f_LO, -55.9 at 2 f_LO, -58.3 at 4 f_LO, -70.2 at 8 f_LO,
+    -78.9 at 12 f_LO; at ss_hot -71.5, -56.1, -54.6, -67.4 and -78.2 dBm. Into the load the LO's 4 f_LO
+    multiples stay at -30 to -36 dBm (printed as load_emission_dbm; the next stage's input filter is
+    the place for them). At ss_hot S11 is -9.53 dB at f_LO 0.7 GHz and -10.0 dB at 1.0 GHz, so the upper
+    band edge of note 47 is mended too; rejection there is 21.99 and 21.90 dB.
+51. The new row lo_emission_flo_mismatch (the tone bench's 8 samples at tt, -57 dBm at f_LO) misses: -54.27,
+    -55.81 and -55.57 dBm in samples 3, 5 and 7, against -65.6 dBm without mismatch. f_LO lies in the band,
+    so no match can filter it. Cause, read from the same records: the baseband nodes of the four paths settle
+    at different DC levels, because each samples RFIN's hand-over waveform over its own window, and the
+    switches turn that pattern back into a square wave at RFIN behind their own few ohms. Without mismatch
+    the pattern is even against odd (BBL 294.9, 292.1, 295.3, 292.3 mV, the CLK and CLKB paths, whose duties
+    differ by 0.27 %), which gives 2 f_LO; mismatch breaks the symmetry of paths 0 and 2 or 1 and 3 (sample
+    3: BBL 290.1, 288.2, 291.6, 288.7 mV), which gives f_LO. A 1.5 mV pattern behind the match's source
+    impedance accounts for about -53 dBm, close to the -54.3 dBm measured. Attempts, each on the tone bench
+    at tt with samples 1-3 (scratch copies of the top cell and the bench):
+    - attempt 1, the low-pass match of note 50: sample 3 -54.27 dBm with it and -54.16 dBm on the long deck
+      before the CI cuts; the match does not reach f_LO.
+    - attempt 2, 5 pF more at RFIN (a plain capacitor in the top cell), the match unchanged: sample 3
+      -59.65 dBm and -71.3 dBm without mismatch, but gain 3.44 dB and S11 -5.8 dB (rows gain_0p9 and s11
+      missed). Not kept.
+    - attempt 3, 3 pF more at RFIN and the pi re-tuned on the model for it (6.2 pF, 7.0 nH): sample 3
+      -57.24 dBm, met by 0.24 dB, but gain 5.70 dB and rejection 24.66 dB at tt (7.16 and 27.30 dB
+      without it), and the model puts the worst S11 over 0.7-1.0 GHz near -6 dB. 1.46 dB less gain leaves
+      too little of the 5 dB gain rows at f_LO 1.0 GHz. Not kept.
+    What is left is the LO's path-to-path timing (duty and skew mismatch), which sets the baseband
+    offsets; tighter LO matching costs LO power, against the power row's 3.3 mW of margin. The row stays
+    in `signoff/pending` with its figure from the CI run.
+
+## CI time
+52. The CI run of note 49 took 365 min of CPU against 180. Runs counted from the configurations: tone 12
+    (four corners and 8 samples), band 8, block 4 (two transients each), swc 1 (two), model 5 (four corners
+    and the fault gm_rf_tenth at tt, each with its own tone transient), lo 38 (four corners, 30 samples at
+    tt, and the fault logic_retime_wrong_phase at four corners), lo_mm 30, and the short benches. The
+    whole-LNA transients (35, about 4.7 min of CPU each at tt) and the lo runs (38, about 2.6 min) were
+    about three quarters of it. Cuts, each held against the deck it replaced, with the same cells and
+    match (`signoff sim`, one corner a run):
+    - Whole-LNA decks (tone, band, block, swc, and the model's tone transient): `.option reltol=3e-3
+      trtol=20` (defaults 1e-3 and 7) in `lna_settled.inc`; the LO started in order by `.ic` at design
+      values (divider latches in the state of the clock's first half period, the receiver's input at its
+      low rail, the duty loop's integrator and sense nodes at VDD/2), so the tones start with the LO and
+      the window is 100-300 ns instead of 200-400 ns. tone at tt: 283 to 135 s of CPU; gain 7.1646 to
+      7.1543 dB, rejection 27.304 to 27.297 dB, S11 -18.44 to -18.38 dB, dc_out 3.70 to 3.50 mV, drift
+      0.48 to 1.81 mV, lo_emission -55.94 to -56.09 dBm, lo_emission_flo -65.64 to -65.66 dBm. block at tt:
+      drop 0.0635 to 0.0571 dB; swc 8.320 to 8.308 dB; band at 1.0 GHz gain 6.348 to 6.350 dB, power 56.70
+      to 56.71 mW. The drift grows (3.74 mV at the most, block at ss_cold, against 5 mV): the baseband
+      capacitors still settle onto the switches' running offset in the first 100 ns, which the `.ic` at
+      VSW does not hold; their running values would come from an earlier run and are not used. Tried and
+      not kept: `bypass=1` (gain +0.07 dB, S11 -0.38 dB, emission +1.4 dB), `abstol=1e-10` (no gain),
+      a larger step limit (the LO's edges set the step), KLU (no gain), gear (slower).
+    - lo: case s0 at a 5 ps step limit (2 ps before); the start cases s1, s2, s3 and late run 28 ns at
+      10 ps and write start_*.dat, which measure.lo reads for the start only; duty spread and skew come
+      from the settled case s0. 165 to 44 s a run at tt. Held at tt: duty spread 0.2743 to 0.2664 %,
+      skew 0.3493 to 0.3463 ps, start 11.142 to 11.141 ns, LO power 44.22 to 44.23 mW. At the other corners
+      the worst-of-five figure of the old deck took an unsettled case (late, whose clock runs 5 ns less):
+      ss_hot skew 0.709 ps on the old deck against 0.460 ps now (s0 alone 0.446 ps at 2 ps steps), ss_cold
+      0.440 to 0.423 % and 0.452 to 0.388 ps, ff_cold 0.230 to 0.219 % and 0.744 to 0.654 ps. Three mismatch
+      samples at tt move by 0.02 % and 0.04 ps at the most. `reltol=3e-3` saved 9 % here and was left out.
+    - lo_mm and core: 5 ps step limit (2 ps before); lo_mm at tt 29 to 20 s, three samples at ss_cold
+      within 0.001 % and 0.015 ps; core at tt 0.109 to 0.110 ps.
+    - lo_stop (4 us) stays as it was: a 100 ps step limit moved restart_ns from 2.29 to 3.27 ns.
+    The fault logic_retime_wrong_phase still fails lo_skew_sys on the new lo deck (38.4 ps at tt).
+53. lo_start at ss_hot reads 12.70 ns on the new lo deck against 12.47 ns before (limit 20 ns). In cases s1
+    and s3 a pulse of gl1 near 13.1 ns lasts 20.0 % of T, the measure's lower bound for a good period, so
+    picosecond differences (step size, or the old 40 ns record cut at another length) move the start by
+    one or two periods. It comes from the circuit and the 20 % bound, not from the shorter record.
