@@ -13,6 +13,8 @@ lo bench: LO generator, last buffers and switches on the baseband network, start
 .param flo=1e9
 .param tclk0=0
 .param tdfrac=0
+* the kit's mismatch switch, 1 in a mismatch sample
+.csparam mismatch = {MC_MM_SWITCH}
 .include ../cells/lna_logen.spice
 .include ../cells/lna_core.spice
 .include ../cells/lna_bbnet.spice
@@ -42,7 +44,9 @@ meas tran idd_avg avg i(vvdd) from=30n to=40n
 let power_lo_mw = -1000*vdd_avg*idd_avg
 print power_lo_mw
 * start cases, 28 ns: a start up to 20 ns (row lo_start) and five good periods after it; 10 ps steps give the
-* starts of 40 ns runs at 2 ps within 0.002 ns at tt and ss_cold
+* starts of 40 ns runs at 2 ps within 0.002 ns at tt and ss_cold. A mismatch sample skips them: its rows
+* (duty_spread, skew) read s0 alone, and lo_start runs at the corners without mismatch.
+if const.mismatch eq 0
 * cases s1..s3: clock start delayed by 1, 2, 3 input periods' halves (quarter LO periods)
 alterparam tdfrac=0.5
 reset
@@ -66,5 +70,6 @@ reset
 tran 1p 28n 0 10p
 set wrfile = start_late.dat
 .include lo_wrdata.inc
+end
 .endc
 .end

@@ -6,9 +6,11 @@ its runs (corners, samples, `at` points and the reruns of planted faults), the t
 A run is a folder that holds signoff's command line of a deck (run.log.cmd) or of a command bench
 (command.log.cmd); signoff writes it as the run starts. The run's time goes from that file's time to the
 newest file below the folder. A run is one ngspice thread (the model bench runs two side by side), so on a
-machine with a core for each job that time is close to the run's CPU time. Runs found below a planted
-fault's folder count under that fault. Fails on a folder with no run, or a run whose files are all older
-than its start.
+machine with a core for each job that time is close to the run's CPU time. Only bench runs count, the
+folders spec/<bench>/<run>: signoff's own checks (extraction, DRC, LVS) and the wrapper of each planted
+fault's run (faults/<name>/, whose bench runs lie below it in faults/<name>/run/spec/) are left out.
+Runs below a planted fault's folder count under that fault. Fails on a folder with no bench run, or a
+run whose files are all older than its start.
 """
 import sys
 from collections import defaultdict
@@ -27,11 +29,11 @@ def run_seconds(folder):
 
 
 def label(root, folder):
-    """(configuration or fault, bench) of a run folder .../spec/<bench>/<run>."""
+    """(configuration or fault, bench) of a run folder .../spec/<bench>/<run>; None for any other folder."""
     parts = folder.relative_to(root).parts
     if len(parts) < 3 or parts[-3] != "spec":
-        raise SystemExit(f"run_time_table: {folder} is not a folder spec/<bench>/<run>")
-    owner = root.name if len(parts) == 3 else f"{root.name}, fault {parts[0] if parts[0] != 'faults' else parts[1]}"
+        return None
+    owner = f"{root.name}, fault {parts[1]}" if parts[0] == "faults" and len(parts) > 3 else root.name
     return owner, parts[-2]
 
 
@@ -39,11 +41,12 @@ def runs(roots):
     """{(owner, bench): [seconds of each run]} over every run folder below the roots."""
     out = defaultdict(list)
     for root in map(Path, roots):
-        found = sorted({p.parent for name in STARTS for p in root.rglob(name)})
+        found = [(label(root, p.parent), p.parent) for p in sorted({p for name in STARTS for p in root.rglob(name)})]
+        found = [(key, folder) for key, folder in found if key]
         if not found:
-            raise SystemExit(f"run_time_table: no run below {root}")
-        for folder in found:
-            out[label(root, folder)].append(run_seconds(folder))
+            raise SystemExit(f"run_time_table: no bench run below {root}")
+        for key, folder in found:
+            out[key].append(run_seconds(folder))
     return out
 
 

@@ -46,7 +46,8 @@ def test_runs_and_minutes(tmp_path):
 def test_fault_runs_count_under_the_fault(tmp_path):
     root = tmp_path / "kulan_notch"
     run_folder(root, "spec/lo/tt", 60)
-    run_folder(root, "faults/logic_retime_wrong_phase/spec/lo/tt", 120)
+    run_folder(root, "faults/logic_retime_wrong_phase", 150)                 # the fault's wrapper: left out
+    run_folder(root, "faults/logic_retime_wrong_phase/run/spec/lo/tt", 120)
     found = run_time_table.runs([root])
     assert found[("kulan_notch, fault logic_retime_wrong_phase", "lo")] == pytest.approx([120])
     assert found[("kulan_notch", "lo")] == pytest.approx([60])
@@ -62,8 +63,10 @@ def test_no_run_or_no_later_file_fails(tmp_path):
         run_time_table.runs([root])
 
 
-def test_run_outside_a_bench_folder_fails(tmp_path):
-    root = tmp_path / "kulan_notch"
-    run_folder(root, "tone/tt", 60)
+def test_only_bench_runs_count(tmp_path):
+    root = tmp_path / "lna_core"
+    run_folder(root, "cells/lna_core", 60)                                   # extraction, not a bench run
     with pytest.raises(SystemExit):
         run_time_table.runs([root])
+    run_folder(root, "spec/core/tt", 30)
+    assert run_time_table.runs([root]) == {("lna_core", "core"): pytest.approx([30])}

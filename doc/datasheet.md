@@ -97,7 +97,7 @@ to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 
 
 ## Curves
 
-All three come from one run of `make datasheet-sweeps` (23 whole-LNA runs of `signoff sim`, logs in
+All four come from one run of `make datasheet-sweeps` (23 whole-LNA runs of `signoff sim`, logs in
 `$(OUT)/datasheet/`) on this tree's cells, benches and extracted core, drawn by `make datasheet-plots`
 (`doc/plot_datasheet.py`). Every run held the extracted lna_core with the other blocks as schematics.
 `doc/plots/README.md`, written by the generator, lists each plot's run and the figures below.
@@ -115,22 +115,24 @@ rpkg=1e-3`, as the swc bench does. Rejection at an offset is the gain at +5 MHz 
 
 | figure | tt | ss_hot |
 |---|---|---|
-| switched-LC: gain at +5 MHz | 6.84 dB | 6.80 dB |
-| switched-LC: -3 dB edges | -10.3 / +11.1 MHz | -8.9 / +9.6 MHz |
-| switched-LC: rejection at -40 MHz | 26.63 dB | 21.41 dB |
-| switched-LC: rejection at +40 MHz | 23.52 dB | 22.42 dB |
-| switched-C copy: gain at +5 MHz | 6.79 dB | 6.77 dB |
-| switched-C copy: rejection at -40 MHz | 17.96 dB | 17.96 dB |
-| switched-LC less switched-C at -40 MHz | 8.67 dB | 3.46 dB |
+| switched-LC: gain at +5 MHz | 7.15 dB | 7.19 dB |
+| switched-LC: -3 dB edges | -8.9 / +11.2 MHz | -7.5 / +9.6 MHz |
+| switched-LC: rejection at -40 MHz | 27.31 dB | 21.95 dB |
+| switched-LC: rejection at +40 MHz | 25.00 dB | 23.89 dB |
+| switched-C copy: gain at +5 MHz | 7.16 dB | 7.18 dB |
+| switched-C copy: rejection at -40 MHz | 18.98 dB | 18.97 dB |
+| switched-LC less switched-C at -40 MHz | 8.33 dB | 2.97 dB |
 
-- The passband is nearly the same in both (edges within 0.4 MHz). The notch adds 8.7 dB of rejection at
-  -40 MHz at tt. At ss_hot it is shallower and flat (21.4 dB at both -35 and -40 MHz) and adds 3.5 dB;
-  review finding DR1 names the causes, the switch resistance at 85 C and 1.71 V and the cap-high corner,
-  which puts the resonance at 39.7 MHz.
-- Past the notch the gain comes back up: at -50 to -60 MHz the switched-LC rejection is 10.8-14.5 dB, below
-  the copy's 19.9-23.5 dB. The protection is a notch around f_LO +/- 40 MHz, not a wider stop band.
-- The tt rejection at -40 MHz (26.63 dB, -50 dBm tones) agrees with the tone bench's 26.64 dB (-40 dBm),
-  and the tt difference with the swc bench's lc_advantage, 8.685 dB.
+- The passband is nearly the same in both (edges within 0.3 MHz). The notch adds 8.3 dB of rejection at
+  -40 MHz at tt. At ss_hot it is shallower and flat (21.8 dB at -35 MHz, 22.0 dB at -40 MHz) and adds
+  3.0 dB; review finding DR1 names the causes, the switch resistance at 85 C and 1.71 V and the cap-high
+  corner, which puts the resonance at 39.7 MHz.
+- The lower -3 dB edge at ss_hot is -7.5 MHz, short of the input node's budget of at least +/-8 MHz
+  (-8.9 MHz on the shunt-L, series-C match); it is read on the 5 MHz grid (6.22 dB at -5 MHz, 2.14 dB at -10 MHz). The
+  gain rows sit at +5 MHz. Open in `signoff/pending` (passband_edge).
+- Past the notch the gain comes back up: at -50 to -60 MHz the switched-LC rejection is 12.0-14.7 dB at tt,
+  below the copy's 22.0-24.2 dB. The protection is a notch around f_LO +/- 40 MHz, not a wider stop band.
+- The tt rejection at -40 MHz (27.31 dB, -50 dBm tones) agrees with the tone bench's 27.3 dB (-40 dBm).
 
 ### Gain and rejection against f_LO
 
@@ -141,15 +143,38 @@ f_LO - 40 MHz, tt and ss_hot.
 
 | f_LO | gain at +5 MHz, tt / ss_hot | rejection at -40 MHz, tt / ss_hot | S11, tt / ss_hot |
 |---|---|---|---|
-| 0.70 GHz | 7.68 / 7.67 dB | 28.08 / 22.93 dB | -20.88 / -16.22 dB |
-| 0.85 GHz | 7.07 / 7.03 dB | 27.04 / 21.89 dB | -12.12 / -10.11 dB |
-| 1.00 GHz | 6.35 / 6.35 dB | 25.80 / 20.47 dB | -8.79 / -7.29 dB |
+| 0.70 GHz | 7.73 / 7.52 dB | 27.27 / 22.01 dB | -11.91 / -9.54 dB |
+| 0.85 GHz | 7.40 / 7.36 dB | 27.21 / 21.97 dB | -22.61 / -16.02 dB |
+| 1.00 GHz | 6.35 / 6.50 dB | 27.34 / 21.91 dB | -9.97 / -9.99 dB |
 
-- Gain falls about 1.3 dB and rejection about 2.3-2.5 dB from 0.7 to 1.0 GHz, the same at both corners;
-  rejection stays above 20 dB over the band at ss_hot, with 0.47 dB to spare at 1.0 GHz.
-- S11 worsens with f_LO on the bench's fixed match (10 nH shunt, 100 pF series): -7.29 dB at 1.0 GHz,
-  ss_hot, above the -8 dB that the s11 row holds at 0.9 GHz (-8.05 dB at 0.95 GHz). The s11 row is judged
-  at 0.9 GHz only (-10.75 / -8.96 dB at tt / ss_hot).
+- Gain falls about 1.0-1.4 dB from 0.7 to 1.0 GHz. Rejection is flat over the band (27.2-27.3 dB at tt,
+  21.9-22.0 dB at ss_hot).
+- The low-pass pi match centres on 0.85 GHz; S11 is -9.5 dB or better over the band at both corners,
+  so the upper band edge of the shunt-L, series-C match (-7.29 dB at 1.0 GHz, ss_hot) is mended.
+
+### LO emission at RFIN
+
+![LO emission against f_LO](plots/emission.png)
+
+The same tone runs, from `measure.tone`: the power into the 50 ohm source at f_LO and at every LO harmonic
+up to 12.75 GHz, without mismatch. The limits are the receiver spurious-emission limits at the antenna
+connector ("3GPP TS 36.101, E-UTRA UE radio transmission and reception", Section 7.9), counting no loss
+between the IP and the antenna: -57 dBm below 1 GHz and -47 dBm above.
+
+| f_LO | at f_LO, tt / ss_hot | worst other harmonic, tt / ss_hot |
+|---|---|---|
+| 0.70 GHz | -67.11 / -72.38 dBm | -54.44 / -51.70 dBm |
+| 0.85 GHz | -65.77 / -71.35 dBm | -55.20 / -54.46 dBm |
+| 1.00 GHz | -65.25 / -72.81 dBm | -57.37 / -54.67 dBm |
+
+- Each hand-over from one path to the next draws about 40 fC from RFIN. The four hand-overs are alike,
+  so the current sits at 4 f_LO and its multiples; the even-against-odd difference of the CLK and CLKB
+  paths adds 2 f_LO. The low-pass pi sends it into RFIN's own capacitance: 25 dB less at 4 f_LO than the
+  shunt-L, series-C match (design notes 50).
+- At f_LO, which lies in the band, mismatch between the paths' timing sets the emission. Over the tone
+  bench's 8 mismatch samples it reaches about -54 dBm, above -57 dBm; this row is open (design notes 51).
+- Into the 50 ohm load at RFOUT, the 4 f_LO multiples stay at -30 to -36 dBm; the next stage's input
+  filter must take them.
 
 ## Power split
 

@@ -338,3 +338,12 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     and s3 a pulse of gl1 near 13.1 ns lasts 20.0 % of T, the measure's lower bound for a good period, so
     picosecond differences (step size, or the old 40 ns record cut at another length) move the start by
     one or two periods. It comes from the circuit and the 20 % bound, not from the shorter record.
+
+## Datasheet sweeps on the low-pass match (`make datasheet-sweeps`, the decks of note 52)
+54. The lower -3 dB edge of the passband at ss_hot moved from -8.9 to -7.5 MHz with the low-pass match of
+    note 50 (6.22 dB at -5 MHz and 2.14 dB at -10 MHz against 7.19 dB at +5 MHz, read on the 5 MHz grid),
+    short of the input node's budget of a -3 dB passband of at least +/-8 MHz; the upper edge is +9.6 MHz, and at tt -8.9 / +11.2 MHz.
+    The switched-C copy moved alike (-7.7 MHz), so the cause is the match's source impedance off the band
+    centre, not the notch. No row covers it (the gain rows sit at +5 MHz); open in `signoff/pending`
+    (passband_edge). S11 over 0.7-1.0 GHz is -9.5 dB or better at tt and ss_hot, rejection 21.9-22.0 dB
+    at ss_hot over the band, and the LO's worst harmonic -51.7 dBm at f_LO 0.7 GHz, ss_hot (2 f_LO).
