@@ -63,11 +63,13 @@ measure over 100-300 ns.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 64eda29,
+Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit c3c6ea4,
 which holds this commit's cells, layout, benches, model and configurations (the commit after it changes
 only the documents). It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`
-and on `signoff/lna_core.toml` side by side. It ended **SIGNOFF PASS** for both
-configurations. The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
+and on `signoff/lna_core.toml` side by side. It ended **SIGNOFF PASS** for lna_core and **SIGNOFF OPEN**
+for kulan_notch: every row of the specification is met at every corner, and one project row is open,
+lo_emission_flo_mismatch (the LO's power at f_LO into the source over the 8 mismatch samples, -54.27 dBm
+in the worst against -57 dBm), listed in `signoff/pending` after three attempts (design notes 51). The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
 `python3 doc/results_table.py build/signoff/kulan_notch`. The column lna_core says which view of the
 switch core the row's bench simulated, read from the netlists that signoff wrote for that run: `extracted`
 is Magic's capacitance-only extraction of the drawn core (fingers merged, `make layout-pex`) with every
@@ -80,40 +82,44 @@ fault.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_gain | tone.gain_db | >= 5 dB | 6.835 |  |  |  |  | extracted | met |
-| function_rejection | tone.rej_db | >= 20 dB | 26.64 |  |  |  |  | extracted | met |
-| gain_0p9 | tone.gain_db | >= 5 dB | 6.835 | 6.799 | 8.017 | 6.723 |  | extracted | met |
-| gain_band | band.gain_db | >= 5 dB | 7.684 / 6.346 | 7.667 / 6.346 | 8.887 / 7.552 | 7.522 / 6.273 |  | extracted | met |
-| rejection | tone.rej_db | >= 20 dB | 26.64 | 21.46 | 23.81 | 25.25 |  | extracted | met |
-| lc_advantage | swc.advantage_db | >= 3 dB | 8.685 |  |  |  |  | extracted | met |
-| blocker | block.gain_drop_db | <= 1 dB | 0.05391 | 0.1022 | 0.055 | 0.05888 |  | extracted | met |
-| s11 | tone.s11_db | <= -8 dB | -10.75 | -8.963 | -9.548 | -11.65 |  | extracted | met |
-| nf | model.nf_db | <= 8 dB | 4.807 | 4.681 | 4.237 | 4.661 |  | extracted | met |
+| function_gain | tone.gain_db | >= 5 dB | 7.154 |  |  |  |  | extracted | met |
+| function_rejection | tone.rej_db | >= 20 dB | 27.3 |  |  |  |  | extracted | met |
+| gain_0p9 | tone.gain_db | >= 5 dB | 7.154 | 7.184 | 8.36 | 6.995 |  | extracted | met |
+| gain_band | band.gain_db | >= 5 dB | 7.73 / 6.35 | 7.516 / 6.503 | 8.845 / 7.591 | 7.741 / 6.148 |  | extracted | met |
+| rejection | tone.rej_db | >= 20 dB | 27.3 | 22.02 | 24.31 | 26.08 |  | extracted | met |
+| lc_advantage | swc.advantage_db | >= 3 dB | 8.308 |  |  |  |  | extracted | met |
+| blocker | block.gain_drop_db | <= 1 dB | 0.05709 | 0.1194 | 0.0613 | 0.06137 |  | extracted | met |
+| s11 | tone.s11_db | <= -8 dB | -18.38 | -16.11 | -16.39 | -16.25 |  | extracted | met |
+| nf | model.nf_db | <= 8 dB | 4.656 | 4.531 | 4.092 | 4.46 |  | extracted | met |
 | power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 29.34 | 27.32 | 28.14 | 27.63 |  | extracted | met |
-| model_agreement | model.gain_error_db | <= 1 dB | 0.03938 | 0.02346 | 0.05682 | 0.1264 |  | extracted | met |
-| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08932..0.5122 (30 samples) | extracted | met |
-| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.4067..2.077 (30 samples) | extracted | met |
-| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 26.5..26.9 (8 samples) | extracted | met |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.01 | 27.89 | 28.71 | 28.44 |  | extracted | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.05423 | 0.03448 | 0.07592 | 0.1473 |  | extracted | met |
+| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08366..0.5102 (30 samples) | extracted | met |
+| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.3717..2.052 (30 samples) | extracted | met |
+| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 27.14..27.56 (8 samples) | extracted | met |
 | loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none | met |
 | bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none | met |
-| lo_start | lo.start_ns | <= 20 ns | 11.14 | 12.47 | 12.69 | 7.82 |  | extracted | met |
+| lo_start | lo.start_ns | <= 20 ns | 11.14 | 12.7 | 12.69 | 7.816 |  | extracted | met |
 | gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none | met |
-| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.862 | 1.768 | -1.165 | 6.638 |  | extracted | met |
-| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -6.15..10.27 (8 samples) | extracted | met |
+| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.496 | 1.368 | -1.167 | 6.035 |  | extracted | met |
+| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -5.206..9.421 (8 samples) | extracted | met |
+| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -65.66 | -71.68 | -66.3 | -62.76 |  | extracted | met |
+| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -56.09 | -54.63 | -56.02 | -60.79 |  | extracted | met |
+| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -68.04..-54.27 (8 samples) | extracted | missed at tt mismatch |
+| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -57.41..-51.31 (8 samples) | extracted | met |
 | clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
 | clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
 | clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
 | clock_stop_current_low | lo_stop.stop_lo_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
 | clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.289 |  |  |  | extracted | met |
-| lo_duty_spread_sys | lo.duty_spread_pct | <= 0.5 % | 0.2743 | 0.3667 | 0.4395 | 0.2299 |  | extracted | met |
-| lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3493 | 0.7095 | 0.4517 | 0.744 |  | extracted | met |
-| lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.078..0.86 (30 samples) | extracted | met |
-| lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.3826..1.986 (30 samples) | extracted | met |
-| nf_tt | model.nf_db | <= 8 dB | 4.807 |  |  |  |  | extracted | met |
+| lo_duty_spread_sys | lo.duty_spread_pct | <= 0.5 % | 0.2664 | 0.3669 | 0.4232 | 0.2187 |  | extracted | met |
+| lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3463 | 0.4604 | 0.388 | 0.6543 |  | extracted | met |
+| lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.0786..0.8592 (30 samples) | extracted | met |
+| lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.3921..1.898 (30 samples) | extracted | met |
+| nf_tt | model.nf_db | <= 8 dB | 4.656 |  |  |  |  | extracted | met |
 
 The drawn core (`signoff/lna_core.toml`, SIGNOFF PASS): 117.4 x 70.0 um, DRC clean in KLayout's and Magic's
-decks, LVS matched, core_skew 0.109 / 0.130 / 0.179 / 0.073 ps at tt / ss_hot / ss_cold / ff_cold (limit
+decks, LVS matched, core_skew 0.110 / 0.131 / 0.179 / 0.075 ps at tt / ss_hot / ss_cold / ff_cold (limit
 5 ps). Every planted fault is caught: core_buffer_wrong_lo and layout_gate_strap by LVS (lna_core.toml),
 logic_retime_wrong_phase by lo_skew_sys, and gm_rf_tenth (R_F drawn 40 um wide, a tenth of its value) by
 the model's NF row nf_tt (kulan_notch.toml).
@@ -126,20 +132,52 @@ with the supply, the clock running and no `.ic` (`make startup-lna`, schematic o
 within 5 mV in 4.04 us at tt and 3.97 us at ss_cold (design notes 40, which name the cell versions of that
 run: the LO before its duty correction loop); it takes about 77 min of CPU a corner and is not part of CI.
 The VSW sweep, the passband sweep and the crossings are in design notes 37-39; the datasheet's sweeps are
-in `doc/datasheet.md` and design notes 47-48. Open items are in `signoff/pending`: S11 at the upper band
-edge at ss_hot (beyond the specification's s11 row, which is met), the CI time below, and a find in the
-kit's models.
+in `doc/datasheet.md` and design notes 47-48 and 54 (the first ran before the low-pass match of note 50).
+Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch, the passband's lower edge
+at ss_hot (-7.5 MHz against a budget of +/-8 MHz; no row covers it), and a find in the kit's models.
 
-Run time: this `.ci/run` took 2936 s (48.9 min) of wall time and 365 min of CPU (363 min user and 2 min
-system, as `times` printed) on this 8-core machine, of which kulan_notch's rows took 44.3 min of wall time
-and its faults 4.4 min. That misses CI's aim of 30 min and 200 min of CPU. The tree before the model
-(commit 1f43f2f) took 1434 s and 162 min of CPU in its own CI run, and the same benches ran about twice as
-slowly on the machine of this run: alone at tt, the tone bench took 4 min 54 s of CPU here against about
-2.75 min on the machine of that run, and the lo bench 3 min 45 s against about 1.6 min. The model adds
-five runs of the `model` bench (four corners, and the fault's run at tt) of 5 to 6 min each here, about
-30 min of the 365. Scaled by those two ratios, this run would have taken 21-27 min and 155-205 min of CPU
-on that machine; that is an estimate, not a measurement. `.ci/run` prints its CPU and wall time at the
-end, and the CI time stays open in `signoff/pending`.
+The LO's emission at RFIN: the rows lo_emission_flo (-57 dBm at f_LO) and lo_emission (-47 dBm at every
+other LO harmonic up to 12.75 GHz) hold the power into the 50 ohm source to the receiver spurious-emission
+limits at the antenna ("3GPP TS 36.101, E-UTRA UE radio transmission and reception", Section 7.9), counting
+no loss between the IP and the antenna. The bench's match is a low-pass pi (4.3 pF shunt, 8.8 nH series to
+RFIN) that sends the switch edges' current at 4 f_LO and above into RFIN's own capacitance (design notes
+50); into the 50 ohm load the 4 f_LO multiples stay at -30 to -36 dBm, for the next stage's filter.
+
+### Run time
+
+This `.ci/run` took 1505 s (25.1 min) of wall time and 169.7 min of CPU (168.5 min user and 1.2 min
+system for its children, as `times` printed) on this 8-core machine, within CI's 30 min and 180 min; the
+unit tests ran for 3.5 min beside the sign-off runs. The run before the cuts (commit 64eda29) took 2936 s and 365 min. The
+table below was generated from this run's folders by `python3 doc/run_time_table.py
+build/signoff/kulan_notch build/signoff/lna_core`: each bench run's time from its start to its last file.
+A run is one ngspice thread (the model bench runs two), but eight ran at once on eight cores, so these
+times add up to more than the CPU total; signoff's own DRC, LVS and extraction are not in it.
+
+| configuration | bench | runs | minutes a run (mean) | minutes in all |
+|---|---|---|---|---|
+| kulan_notch | tone | 12 | 4.12 | 49.4 |
+| kulan_notch | band | 8 | 4.29 | 34.3 |
+| kulan_notch | block | 4 | 7.10 | 28.4 |
+| kulan_notch | lo | 34 | 0.48 | 16.4 |
+| lna_core | core | 4 | 4.10 | 16.4 |
+| kulan_notch | model | 4 | 3.81 | 15.3 |
+| kulan_notch | lo_mm | 30 | 0.25 | 7.5 |
+| kulan_notch | swc | 1 | 7.19 | 7.2 |
+| kulan_notch | lo_stop | 1 | 3.89 | 3.9 |
+| kulan_notch, fault logic_retime_wrong_phase | lo | 4 | 0.77 | 3.1 |
+| kulan_notch, fault gm_rf_tenth | model | 1 | 2.23 | 2.2 |
+| kulan_notch | startup | 4 | 0.03 | 0.1 |
+| kulan_notch | loop | 4 | 0.02 | 0.1 |
+| kulan_notch | gm | 4 | 0.01 | 0.0 |
+| all | | 115 | | 184.4 |
+
+Where the CPU went before, and the cuts, each held against the deck it replaced (design notes 52): the
+whole-LNA decks start the LO in order from design values with the tones, run 300 ns instead of 400 ns and
+take reltol 3e-3 and trtol 20 (tone at tt: 283 to 135 s of CPU alone, gain and rejection within 0.01 dB);
+the lo bench runs its start cases 28 ns at a 10 ps step, its settled case at 5 ps, and a mismatch sample
+its settled case alone (165 to 44 s at tt, alone on the machine); lo_mm and core take 5 ps steps. No row,
+corner, sample count, fault or extracted view went. On a 2-core machine the same run needs about 85-90 min
+of wall time, inside CI's 120 min; that is an estimate from the CPU total, not a measurement.
 
 ## Model
 
@@ -182,10 +220,10 @@ tests hold the equations to known answers:
 - the harmonic shunt against its ideal closed form;
 - a two-tone product of a known cubic.
 
-In the CI run of the Results section the model's in-band gain is within 0.02-0.13 dB of the transistors'
-at the four corners (row model_agreement, 1 dB), its gain at f_LO-40 MHz within 0.24-0.94 dB, NF is
-4.24-4.81 dB (row nf, 8 dB) and the OOB IIP3 27.3-29.3 dBm (stretch row, 15 dBm). With C_P taken out, the
-model's rejection falls by 6.0-8.3 dB. The whole table is in `doc/datasheet.md`.
+In the CI run of the Results section the model's in-band gain is within 0.03-0.15 dB of the transistors'
+at the four corners (row model_agreement, 1 dB), its gain at f_LO-40 MHz within 0.23-0.97 dB, NF is
+4.09-4.66 dB (row nf, 8 dB) and the OOB IIP3 27.9-30.0 dBm (stretch row, 15 dBm). With C_P taken out, the
+model's rejection falls by 6.3-8.7 dB. The whole table is in `doc/datasheet.md`.
 
 ## Commands
 

@@ -60,7 +60,8 @@ behind 1 ohm, CLK2X with 50 ps edges behind 100 ohm. Corners of the locked limit
 ## Results by corner
 
 From the CI run that the README's Results section describes (`.ci/run` on a clean clone: `signoff run` on
-`signoff/kulan_notch.toml` and `signoff/lna_core.toml`, SIGNOFF PASS for both), as the README's table
+`signoff/kulan_notch.toml` and `signoff/lna_core.toml`: SIGNOFF PASS for lna_core, SIGNOFF OPEN for
+kulan_notch with one open project row, lo_emission_flo_mismatch), as the README's table
 gives them. Every whole-LNA row ran Magic's capacitance-only extraction of the drawn lna_core with every
 other block as its transistor schematic; the lna_core column says so. The rows nf, oob_iip3 and
 model_agreement come from the model bench (see Model below). Gain is from the available source voltage
@@ -69,24 +70,41 @@ to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_0p9 | tone.gain_db | >= 5 dB | 6.835 | 6.799 | 8.017 | 6.723 |  | extracted | met |
-| gain_band | band.gain_db | >= 5 dB | 7.684 / 6.346 | 7.667 / 6.346 | 8.887 / 7.552 | 7.522 / 6.273 |  | extracted | met |
-| rejection | tone.rej_db | >= 20 dB | 26.64 | 21.46 | 23.81 | 25.25 |  | extracted | met |
-| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 26.5..26.9 (8 samples) | extracted | met |
-| lc_advantage | swc.advantage_db | >= 3 dB | 8.685 |  |  |  |  | extracted | met |
-| blocker | block.gain_drop_db | <= 1 dB | 0.05391 | 0.1022 | 0.055 | 0.05888 |  | extracted | met |
-| s11 | tone.s11_db | <= -8 dB | -10.75 | -8.963 | -9.548 | -11.65 |  | extracted | met |
+| function_gain | tone.gain_db | >= 5 dB | 7.154 |  |  |  |  | extracted | met |
+| function_rejection | tone.rej_db | >= 20 dB | 27.3 |  |  |  |  | extracted | met |
+| gain_0p9 | tone.gain_db | >= 5 dB | 7.154 | 7.184 | 8.36 | 6.995 |  | extracted | met |
+| gain_band | band.gain_db | >= 5 dB | 7.73 / 6.35 | 7.516 / 6.503 | 8.845 / 7.591 | 7.741 / 6.148 |  | extracted | met |
+| rejection | tone.rej_db | >= 20 dB | 27.3 | 22.02 | 24.31 | 26.08 |  | extracted | met |
+| lc_advantage | swc.advantage_db | >= 3 dB | 8.308 |  |  |  |  | extracted | met |
+| blocker | block.gain_drop_db | <= 1 dB | 0.05709 | 0.1194 | 0.0613 | 0.06137 |  | extracted | met |
+| s11 | tone.s11_db | <= -8 dB | -18.38 | -16.11 | -16.39 | -16.25 |  | extracted | met |
+| nf | model.nf_db | <= 8 dB | 4.656 | 4.531 | 4.092 | 4.46 |  | extracted | met |
 | power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
-| nf | model.nf_db | <= 8 dB | 4.807 | 4.681 | 4.237 | 4.661 |  | extracted | met |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 29.34 | 27.32 | 28.14 | 27.63 |  | extracted | met |
-| model_agreement | model.gain_error_db | <= 1 dB | 0.03938 | 0.02346 | 0.05682 | 0.1264 |  | extracted | met |
-| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08932..0.5122 (30 samples) | extracted | met |
-| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.4067..2.077 (30 samples) | extracted | met |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.01 | 27.89 | 28.71 | 28.44 |  | extracted | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.05423 | 0.03448 | 0.07592 | 0.1473 |  | extracted | met |
+| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08366..0.5102 (30 samples) | extracted | met |
+| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.3717..2.052 (30 samples) | extracted | met |
+| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 27.14..27.56 (8 samples) | extracted | met |
+| loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none | met |
 | bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none | met |
-| lo_start | lo.start_ns | <= 20 ns | 11.14 | 12.47 | 12.69 | 7.82 |  | extracted | met |
-| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.862 | 1.768 | -1.165 | 6.638 |  | extracted | met |
+| lo_start | lo.start_ns | <= 20 ns | 11.14 | 12.7 | 12.69 | 7.816 |  | extracted | met |
+| gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none | met |
+| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.496 | 1.368 | -1.167 | 6.035 |  | extracted | met |
+| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -5.206..9.421 (8 samples) | extracted | met |
+| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -65.66 | -71.68 | -66.3 | -62.76 |  | extracted | met |
+| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -56.09 | -54.63 | -56.02 | -60.79 |  | extracted | met |
+| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -68.04..-54.27 (8 samples) | extracted | missed at tt mismatch |
+| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -57.41..-51.31 (8 samples) | extracted | met |
+| clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
+| clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
 | clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
+| clock_stop_current_low | lo_stop.stop_lo_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
 | clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.289 |  |  |  | extracted | met |
+| lo_duty_spread_sys | lo.duty_spread_pct | <= 0.5 % | 0.2664 | 0.3669 | 0.4232 | 0.2187 |  | extracted | met |
+| lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3463 | 0.4604 | 0.388 | 0.6543 |  | extracted | met |
+| lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.0786..0.8592 (30 samples) | extracted | met |
+| lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.3921..1.898 (30 samples) | extracted | met |
+| nf_tt | model.nf_db | <= 8 dB | 4.656 |  |  |  |  | extracted | met |
 
 - rejection is the gain at f_LO + 5 MHz less the gain at f_LO - 40 MHz (two -40 dBm tones); blocker is the
   in-band gain drop under a -5 dBm tone at f_LO - 40 MHz.
@@ -200,7 +218,7 @@ row power in the signoff run.
 The drawn switch core `lna_core` (`layout/lna_core.py`, plotted by `make layout-png`): 117.4 x 70.0 um, the
 eight switches (SW_L 600/0.15 um, SW_R 200/0.15 um, nfet_01v8_lvt) with one last buffer each. From
 `signoff run signoff/lna_core.toml` (SIGNOFF PASS, the README's run): DRC clean in KLayout's and Magic's
-decks, LVS matched, core_skew 0.109 / 0.130 / 0.179 / 0.073 ps at tt / ss_hot / ss_cold / ff_cold (limit
+decks, LVS matched, core_skew 0.110 / 0.131 / 0.179 / 0.075 ps at tt / ss_hot / ss_cold / ff_cold (limit
 5 ps). The other blocks are not drawn; every figure above simulates this core's extraction.
 
 ## Model
@@ -215,44 +233,45 @@ their parameters from the same netlists.
 
 | figure | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at f_LO+5 MHz, model | dB | 6.874 | 6.822 | 8.074 | 6.849 |
-| gain at f_LO+5 MHz, transistors | dB | 6.835 | 6.799 | 8.017 | 6.723 |
-| model less transistors (row model_agreement, absolute) | dB | 0.03938 | 0.02346 | 0.05682 | 0.1264 |
-| gain at f_LO-40 MHz, model | dB | -18.87 | -14.9 | -16.08 | -17.71 |
-| gain at f_LO-40 MHz, transistors | dB | -19.81 | -14.66 | -15.79 | -18.53 |
-| rejection, model | dB | 25.74 | 21.73 | 24.16 | 24.56 |
-| rejection, transistors | dB | 26.64 | 21.46 | 23.81 | 25.25 |
-| S11 at f_LO+5 MHz, model | dB | -10.16 | -8.205 | -8.939 | -11.64 |
-| S11 at f_LO+5 MHz, transistors | dB | -10.75 | -8.963 | -9.548 | -11.65 |
-| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.807 | 4.681 | 4.237 | 4.661 |
-| OOB IIP3, tones at f_LO-40 and -85 MHz, model | dBm | 29.34 | 27.32 | 28.14 | 27.63 |
-| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.01735 | 0.02967 | 0.02536 | 0.0227 |
-| rejection without C_P, model | dB | 17.44 | 15.75 | 16.93 | 17.93 |
-| output noise from the source at f_LO+5 MHz | % | 33.06 | 34.03 | 37.7 | 34.19 |
-| ... from the source at the other sidebands | % | 4.393 | 3.789 | 4.718 | 4.994 |
-| ... from the Gm (drain and gate bias) | % | 42.13 | 43.77 | 38.32 | 40.82 |
-| ... from R_F | % | 6.943 | 6.067 | 6.578 | 8.406 |
-| ... from SW_L | % | 11.49 | 10.16 | 10.69 | 9.71 |
-| ... from SW_R | % | 0.7654 | 0.9507 | 0.6138 | 0.5925 |
-| ... from the match's losses | % | 0.9951 | 1.023 | 1.134 | 1.03 |
+| gain at f_LO+5 MHz, model | dB | 7.209 | 7.219 | 8.436 | 7.142 |
+| gain at f_LO+5 MHz, transistors | dB | 7.154 | 7.184 | 8.36 | 6.995 |
+| model less transistors (row model_agreement, absolute) | dB | 0.05423 | 0.03448 | 0.07592 | 0.1473 |
+| gain at f_LO-40 MHz, model | dB | -19.17 | -15.06 | -16.24 | -18.25 |
+| gain at f_LO-40 MHz, transistors | dB | -20.14 | -14.83 | -15.95 | -19.09 |
+| rejection, model | dB | 26.37 | 22.28 | 24.67 | 25.39 |
+| rejection, transistors | dB | 27.3 | 22.02 | 24.31 | 26.08 |
+| S11 at f_LO+5 MHz, model | dB | -18.26 | -14.73 | -15.81 | -17.9 |
+| S11 at f_LO+5 MHz, transistors | dB | -18.38 | -16.11 | -16.39 | -16.25 |
+| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.656 | 4.531 | 4.092 | 4.46 |
+| OOB IIP3, tones at f_LO-40 and -85 MHz, model | dBm | 30.01 | 27.89 | 28.71 | 28.44 |
+| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.01562 | 0.02758 | 0.02344 | 0.01958 |
+| rejection without C_P, model | dB | 17.71 | 15.99 | 17.1 | 18.46 |
+| output noise from the source at f_LO+5 MHz | % | 34.23 | 35.23 | 38.97 | 35.81 |
+| ... from the source at the other sidebands | % | 0.03347 | 0.0327 | 0.03671 | 0.03586 |
+| ... from the Gm (drain and gate bias) | % | 37.47 | 38.59 | 33.54 | 36.65 |
+| ... from R_F | % | 8.359 | 7.309 | 7.973 | 10.23 |
+| ... from SW_L | % | 15.46 | 14.15 | 14.67 | 12.78 |
+| ... from SW_R | % | 0.7468 | 0.9013 | 0.5985 | 0.6014 |
+| ... from the match's losses | % | 3.417 | 3.515 | 3.889 | 3.575 |
 | Z_RF of the input bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 2.178 | 2.943 | 2.319 | 2.832 |
 | Z_RF of the output bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 7.136 | 7.677 | 6.201 | 7.593 |
 | SW_L on-resistance | ohm | 1.444 | 2.074 | 1.376 | 0.9954 |
 | SW_R on-resistance | ohm | 4.329 | 6.219 | 4.126 | 2.984 |
 
-- In-band gain at f_LO+5 MHz agrees within 0.13 dB at every corner (row model_agreement, 1 dB). At
+- In-band gain at f_LO+5 MHz agrees within 0.15 dB at every corner (row model_agreement, 1 dB). At
   f_LO-40 MHz, where the gain is set by Z_RF of both banks and the harmonic terms, the two agree within
-  0.94 dB, so the model's rejection is within 0.9 dB of the transistors'.
+  0.97 dB, so the model's rejection is within 0.93 dB of the transistors'.
 - NF is a `.noise` estimate: every part's thermal noise is taken at its bias point, the switches' noise is
   modulated by their conductance, and reciprocal mixing (the LO's phase noise) is excluded. Of the output
-  noise the source gives 33-38 %. The Gm's drain and gate-bias noise is the largest added share (38-44 %),
-  then SW_L (9.7-11.5 %), R_F (6.1-8.4 %) and the source's noise folded from the other sidebands
-  (3.8-5.0 %).
+  noise the source gives 34-39 %. The Gm's drain and gate-bias noise is the largest added share (34-39 %),
+  then SW_L (12.8-15.5 %), R_F (7.3-10.2 %) and the match's losses (3.4-3.9 %, the series inductor's Q of
+  30). The low-pass match keeps the source's noise at the other sidebands out (0.03-0.04 %, against
+  3.8-5.0 % on the shunt-L, series-C match).
 - The OOB IIP3 (stretch row, 15 dBm) is high because the two tones at f_LO-40 and f_LO-85 MHz reach the Gm's
   gates only through the low Z_RF of the input bank. The model counts the Gm's third-order term alone, not
   the switches' nor second-order terms fed back through R_F.
-- Without C_P (review finding R2-1), the model's rejection falls by 6.0-8.3 dB at every corner. The harmonic
+- Without C_P (review finding R2-1), the model's rejection falls by 6.3-8.7 dB at every corner. The harmonic
   terms of the 4-path sum (m = 0 among them) then leave BBLk unheld at RF offsets.
-- The model's S11 reads 0.0-0.8 dB above the transistors', and its blocker gain drop (0.02-0.03 dB) is
-  below the block bench's (0.05-0.10 dB). The model leaves out the Gm's output nonlinearity, the blocker's
+- The model's S11 reads within 1.7 dB of the transistors' (at -15 to -18 dB small impedance differences
+  read large), and its blocker gain drop (0.016-0.028 dB) is below the block bench's (0.057-0.12 dB). The model leaves out the Gm's output nonlinearity, the blocker's
   swing at RFOUT and the switches' own nonlinearity.

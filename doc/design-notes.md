@@ -247,7 +247,7 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     2.75 min; lo bench 3 min 45 s against about 1.6 min), and the model bench adds five runs of about
     5-6 min each (four corners and the fault's run at tt; its own tone transient is most of each). The
     fault is held to one corner (row nf_tt) for this reason. Not mended: no bench or row was cut. Open in
-    `signoff/pending` (ci_time).
+    `signoff/pending` (ci_time) until the cuts of note 52.
 
 ## LO emission at the RF ports
 50. The LO's harmonics left the IP at RFIN 13-17 dB above the receiver spurious-emission limits at the
@@ -334,6 +334,12 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
       within 0.001 % and 0.015 ps; core at tt 0.109 to 0.110 ps.
     - lo_stop (4 us) stays as it was: a 100 ps step limit moved restart_ns from 2.29 to 3.27 ns.
     The fault logic_retime_wrong_phase still fails lo_skew_sys on the new lo deck (38.4 ps at tt).
+    `.ci/run` on a clean clone of d8887b3 with these cuts took 1695 s and 188.3 min of CPU: over 180 min.
+    The lo bench's 30 samples still ran the four start cases, which no mismatch row reads (lo_start runs
+    at the corners). Fix: the deck reads the kit's mismatch switch (MC_MM_SWITCH, through `.csparam`) and
+    a sample runs case s0 alone; three samples at tt gave the same duty spread and skew as before. `.ci/run`
+    on a clean clone of c3c6ea4: 1505 s and 169.7 min of CPU (README, Run time). Cutting the core bench
+    to 9 ns was tried and not kept: its skew read 0.252 ps against 0.110 ps at 12 ns.
 53. lo_start at ss_hot reads 12.70 ns on the new lo deck against 12.47 ns before (limit 20 ns). In cases s1
     and s3 a pulse of gl1 near 13.1 ns lasts 20.0 % of T, the measure's lower bound for a good period, so
     picosecond differences (step size, or the old 40 ns record cut at another length) move the start by
