@@ -1,5 +1,6 @@
 kulan-notch tone bench: whole LNA, f_LO 0.9 GHz, -40 dBm tones at f_LO+5 MHz and f_LO-40 MHz
-* Figures (python3 -m measure.tone): gain_db, rej_db, s11_db, dc_out_mv, drift_mv.
+* Figures (python3 -m measure.tone): gain_db, rej_db, s11_db, dc_out_mv, drift_mv, and the LO's power at each of its
+* harmonics up to 12.75 GHz into the source and the load (lo_emission_flo_dbm, lo_emission_dbm, emis_*).
 * From the settled bias the LO starts in order and the tones start with it (trf = 0); after their 100 ns of
 * settling comes the 200 ns window of the coherent FFT (5 MHz bins), 100-300 ns.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
