@@ -57,6 +57,7 @@ clean:
 #   make vsw-sweep        tone bench at VSW 0.30-0.45 V, tt and ss_hot (exits 1 where a point misses a row)
 #   make passband-sweep   gain against offset from f_LO, -60 to +60 MHz in 5 MHz steps, tt and ss_hot
 #   make crossings        gm, loop, startup, lo and tone at the crossings of the specification's ranges
+#   make hr-study         the high-rejection mode's model study (model/hr.py) at the four corners
 # VIEW=--schematic simulates lna_core's schematic in place of its extraction. startup-lna takes the
 # schematic by default (STARTUP_VIEW): the start-up is set by the bias loop and the baseband capacitors,
 # and 12 us of the whole LNA cost about 80 min of CPU a corner.
@@ -67,7 +68,7 @@ JOBS ?= 2
 VIEW ?=
 STARTUP_VIEW ?= --schematic
 
-.PHONY: startup-lna vsw-sweep passband-sweep crossings
+.PHONY: startup-lna vsw-sweep passband-sweep crossings hr-study
 
 startup-lna:
 	@mkdir -p $(OUT)
@@ -84,6 +85,11 @@ passband-sweep:
 crossings:
 	@mkdir -p $(OUT)
 	$(SIGNOFF) sim $(CROSSINGS) gm loop startup lo tone --corner $(CROSSING_CORNERS) $(VIEW) --samples 0 -j $(JOBS) --out $(OUT)/crossings > $(OUT)/crossings.log; status=$$?; cat $(OUT)/crossings.log; exit $$status
+
+# one numpy thread a corner: the four corners run side by side
+hr-study:
+	@mkdir -p $(OUT)
+	OPENBLAS_NUM_THREADS=1 $(SIGNOFF) sim $(CROSSINGS) hr_study --corner tt,ss_hot,ss_cold,ff_cold $(VIEW) --samples 0 -j 4 --out $(OUT)/hr_study > $(OUT)/hr_study.log; status=$$?; cat $(OUT)/hr_study.log; exit $$status
 
 # ---- datasheet curves, outside CI (signoff sim; logs and runs in $(OUT)/datasheet/, plots in doc/plots/) ----
 #   make datasheet-sweeps   the passband deck on the LNA and on its switched-C copy (lpkg, rpkg shorted, as

@@ -183,6 +183,32 @@ or upkeep.
        prepare_deck takes a deck of the top cell; one reader of the bench files.
      - ``tests/test_model_blocks.py`` (gate timing with unequal duties and edges in both orders, decks of
        a leaf and of the top cell)
+   * - R6-1
+     - A body-bias knob that the replica loop undoes: VBP moves gm by about 2 %, far short of the corner
+       spread and the left-right swap.
+     - high
+     - The model was asked first what gm the null needs: none in any knob's range. The output's null in gm
+       sits at 3-5 % of the Gm's transconductance (the Gm's current against R_F's feed-through, on every
+       frequency alike, 28-33 dB of gain lost); within the row's 4.2 dB of gain drop a knob that the loop
+       follows (IBIAS, or fingers in the Gm and its replica) gives 0.4-0.9 dB more rejection. No knob is
+       built, VBP least of all (design notes 55).
+     - ``make hr-study`` (model/hr.py at the four corners, design notes 55); ``tests/test_model_hr.py``
+       (the null of a Gm against its feedback resistor at gm s = 1/R_F)
+   * - R6-2
+     - A lower VSW for the high-rejection mode against the bias loop's headroom at ss_cold and ff_cold.
+     - high
+     - No lower VSW: 20 % more switch conductance, more than the headroom allows, adds 0.3-1.1 dB of
+       rejection in the model. VSW stays 0.30 V in the only mode built, so the headroom of DR3 and the
+       rows dc_out and loop_pm stand as they were.
+     - ``make hr-study`` (switches_x1p2_*, design notes 55)
+   * - R6-3
+     - An overlap that nothing holds: the duty loop does not see a common stretch, a delay-made stretch
+       triples from 0.7 GHz ff_cold to 1.0 GHz ss_hot, and the switches conduct from VSW + Vth.
+     - high
+     - No overlap is built. In the model a 20 ps stretch of every pulse gives +1.5 to +2.1 dB at tt and
+       the slow corners and -3.7 dB at ff_cold (its fastest edges), at 0.8-3.2 dB of gain drop; 40 ps loses
+       at tt. A preset stretch helps at one end of the corners and hurts at the other.
+     - ``make hr-study`` (overlap_*, design notes 55)
    * - R6-4
      - CI's CPU: 365 min against 180, before any high-rejection search is added; a shortening held to
        0.1 dB at 26.6 dB of rejection says little at 45 dB, and notch-width tones at 37.5 and 42.5 MHz sit
@@ -192,7 +218,9 @@ or upkeep.
        whole-LNA decks start the LO in order from design values and run 300 ns with looser time-step
        tolerances; the lo bench's start cases run 28 ns, duty and skew from its settled case; no row,
        corner, sample, fault or extracted view went. Each cut held against the deck it replaced at tt.
-       The high-rejection search is not built yet; its rows will take the width at 35 and 45 MHz.
+       The high-rejection mode is not built (design notes 55: out of reach in the model), so no HR search
+       or row runs in CI; its model study runs outside CI (``make hr-study``, about 5 min of wall for the
+       four corners side by side).
      - ``.ci/run`` (the CPU and wall time it prints; README Run time, from ``doc/run_time_table.py``)
    * - R6-6
      - The LO's emission at RFIN, measured by no row: -33.4 dBm at 4 f_LO into the 50 ohm source at tt

@@ -134,7 +134,11 @@ run: the LO before its duty correction loop); it takes about 77 min of CPU a cor
 The VSW sweep, the passband sweep and the crossings are in design notes 37-39; the datasheet's sweeps are
 in `doc/datasheet.md` and design notes 47-48 and 54 (the first ran before the low-pass match of note 50).
 Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch, the passband's lower edge
-at ss_hot (-7.5 MHz against a budget of +/-8 MHz; no row covers it), and a find in the kit's models.
+at ss_hot (-7.5 MHz against a budget of +/-8 MHz; no row covers it), a find in the kit's models, and the
+high-rejection mode, which is not built: the model puts the planned knobs (the Gm's gain, LO overlap, a
+lower VSW) at most 3.8 dB above the default mode's rejection within the 4.2 dB gain drop, far from the
+45 dB aimed at, because C_S (5.5 pF, kept small for the passband) leaves almost no feed-forward to cancel
+the Gm's path at f_LO -/+ 40 MHz (design notes 55).
 
 The LO's emission at RFIN: the rows lo_emission_flo (-57 dBm at f_LO) and lo_emission (-47 dBm at every
 other LO harmonic up to 12.75 GHz) hold the power into the 50 ohm source to the receiver spurious-emission
@@ -252,6 +256,10 @@ While designing:
   `doc/layout_lna_core.png`.
 - Outside CI, with their results in `doc/design-notes.md`: `make startup-lna` (the whole LNA from the
   supply ramp), `make vsw-sweep`, `make passband-sweep` and `make crossings`.
+- `make hr-study` runs the high-rejection mode's model study (`model/hr.py`: the model bench's block
+  simulations, then one knob at a time: the Gm's gain, LO overlap, switch conductance, one path's mismatch,
+  C_S, a coupling from the package nodes to the output bank) at the four corners side by side, about 5 min
+  of wall; its figures are in design notes 55.
 - `make sim BENCH=model` runs the model bench at one corner. `python3 -m model.blocks --dump FILE.json`,
   run inside a command bench, writes every block parameter.
 - The datasheet's curves: `make datasheet-sweeps` (23 whole-LNA runs, about 130 min of CPU) and then `make

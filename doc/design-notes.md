@@ -353,3 +353,61 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     centre, not the notch. No row covers it (the gain rows sit at +5 MHz); open in `signoff/pending`
     (passband_edge). S11 over 0.7-1.0 GHz is -9.5 dB or better at tt and ss_hot, rejection 21.9-22.0 dB
     at ss_hot over the band, and the LO's worst harmonic -51.7 dBm at f_LO 0.7 GHz, ss_hot (2 f_LO).
+
+## High-rejection mode, the model first (`make hr-study`; `model/hr.py` on the model bench's block simulations: extracted core, the other blocks' schematics, 40 sidebands)
+55. The high-rejection mode as planned (a Gm gain knob that the bias loop follows, a preset LO overlap, a
+    lower VSW; >= 45 dB on either side with at most 4.2 dB less gain at f_LO+5 MHz) is out of reach of this
+    design. The reference's mode ("A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE
+    Self-Interference at >= 40 MHz Offset", Sections II-A and III) cancels, at f_LO -/+ 40 MHz, the Gm's
+    current into Z_RF,o against the switched feed-forward through C_S; there C_S and C_SH2 are both 52 pF.
+    Here C_S is 5.5 pF against C_SH2's 100 pF (C_S is Miller-multiplied at the input node and sets the
+    +5 MHz passband, DR2), and the feed-forward starts at BBLk, the very node that the package inductor
+    shorts at 40 MHz. So the Gm's path carries the output at the notch alone. `make hr-study` (the
+    `hr_study` bench of `signoff/crossings/kulan_notch_crossings.toml`, four corners, build/hr_study.log)
+    printed, as tt / ss_hot / ss_cold / ff_cold:
+    - default model: rejection left 26.4 / 22.3 / 24.7 / 25.4 dB, right 25.2 / 23.5 / 26.0 / 21.1 dB
+      (the tone bench's transistors: 27.3 / 22.0 / 24.3 / 26.1 dB left);
+    - the gm that nulls the output at the notch: s = 0.041 / 0.033 / 0.033 / 0.051 of the Gm's
+      transconductance on the left, 0.034-0.046 on the right. That is the null of the Gm's current against
+      R_F's own feed-through (gm s = 1/R_F plus the switched path's share), it falls on every frequency
+      alike and costs 28-33 dB of gain, so the rejection there stays 11-46 dB: no side-selective null
+      exists in the knob's range;
+    - the most rejection with the Gm knob alone within 4.2 dB of gain drop (s from 0.5 to 1.5 in 0.05
+      steps): s = 0.6 every time, left 27.1 / 22.9 / 25.4 / 26.3 dB, right 25.8 / 24.0 / 26.5 / 21.8 dB;
+      0.4-0.9 dB more than the default mode;
+    - LO overlap (each switch pulse stretched at its trailing edge into the next path's, s = 1): 10 ps
+      gives +1.2 / +1.0 / +1.1 / -0.8 dB on the left at 0.4-0.7 dB of gain drop; 20 ps gives +1.5 / +1.9 /
+      +2.1 / -3.7 dB at 0.8-3.2 dB; 40 ps loses at tt and ff_cold. The same stretch helps at the slow corners
+      and hurts at ff_cold, where the gate edges are fastest;
+    - every switch's conductance 20 % higher: +1.1 / +1.1 / +0.9 / +0.3 dB left. That is more than a lower
+      VSW gives: the core's conductance rises about 8 % per 0.1 V of gate overdrive at tt (its g(V_G)
+      curve, before the body effect), and VSW 0.30 V is already the floor of R6-2;
+    - one path moved by three sigma of its mismatch at s = 0.6 (C_SH1 by the kit's cap_mim_m3_1 term,
+      0.06 %; the duty by 0.45 % of T): the rejection moves by 0.2 dB at the most. Mismatch does not
+      limit a notch this shallow; it would limit one at 45 dB, which is what the knob's tolerance would
+      have been set from;
+    - an added lever, the package node LSHk tied to the output bank's node of the opposite path BBR(k+2)
+      (an inverted copy, Q times BBLk's swing at 40 MHz, and small in band) with C_SH1 lower by the same
+      capacitance: 4-12 pF with the best s within the drop gives up to 32.3 dB left and 30.5 dB right at
+      tt, but at most 22.9 / 25.6 dB at ss_hot and 27.4 / 21.8 dB at ff_cold: the branch that it loads is
+      the notch itself.
+    Three attempts at the rows' figures (hr_rejection_left and _right >= 45 dB, hr_gain_drop <= 4.2 dB),
+    each the best over the Gm knob within the drop, printed by the same run as attempt<n>_<side>_rej_db,
+    left / right at tt, ss_hot, ss_cold, ff_cold:
+    - attempt 1, the plan's knob alone (the Gm's gain): 27.1 / 25.8, 22.9 / 24.0, 25.4 / 26.5,
+      26.3 / 21.8 dB;
+    - attempt 2, the reference's three moves together (overlap 20 ps, switches 20 % stronger, the Gm
+      knob): 29.2 / 26.4, 25.9 / 27.3, 28.3 / 29.6, 21.1 / 18.0 dB;
+    - attempt 3, attempt 2 with 8 pF from LSHk to BBR(k+2): 37.7 / 29.0, 25.1 / 29.5, 27.7 / 33.9,
+      20.6 / 17.4 dB.
+    The best is 7 dB short of 45 dB at tt, 16-18 dB short at ss_hot and 24 dB short at ff_cold. A
+    cancellation deep enough needs a feed-forward as strong as the Gm's path at 40 MHz: C_S near C_SH2, or
+    a Gm near 1/R_F, both of which cost 8-30 dB of gain at +5 MHz here. With C_S 85.5 pF and C_SH2 50 pF
+    (cs_null_*) the left null sits at s = 0.30 / 0.14 / 0.16 / 0.51 with 12.2 / 17.2 / 16.3 / 8.4 dB of
+    gain drop, and is 40.8 dB deep at tt only. So the mode's circuit parts (the HR pin, overlap, knob,
+    calibration, mode-change bench and its fault) are not built: no knob of the plan moves the rejection
+    by more than about 2 dB, all three together by 3.8 dB at the most and they lose 3-4 dB at ff_cold;
+    that is no mode against the default mode's risk and CI's CPU. They stay in `signoff/pending`
+    (hr_mode) with these figures. What would reach 45 dB is a change of the default mode's baseband
+    network (a C_S comparable to C_SH2 with the passband row moved, or a separate feed-forward from RFIN
+    with its own N-path band-stop), a decision beyond this mode.
