@@ -411,3 +411,21 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     (hr_mode) with these figures. What would reach 45 dB is a change of the default mode's baseband
     network (a C_S comparable to C_SH2 with the passband row moved, or a separate feed-forward from RFIN
     with its own N-path band-stop), a decision beyond this mode.
+
+## The LO at f_LO without mismatch (first runs; extracted core unless stated)
+56. The fixed part of the f_LO emission (lo_emission_flo -65.7 dBm at tt, -62.8 dBm at ff_cold, before any
+    mismatch sample) is not the layout's: `signoff sim signoff/kulan_notch.toml tone --corner tt,ff_cold
+    --samples 0`, and the same with `--schematic`, give -65.66 / -62.76 dBm extracted and -65.74 / -61.75 dBm
+    on the schematic core. The baseband nodes' means over the window (read from the runs' tone.dat) repeat
+    it: BBL0-BBL2 and BBL1-BBL3 are -0.35 and -0.25 mV at tt (-0.35 and -0.24 on the schematic), BBR0-BBR2
+    and BBR1-BBR3 +0.69 and +0.66 mV (+0.74 and +0.63), at ff_cold BBR +1.00 and +0.98 mV (+1.26 and
+    +1.05). Both pairs have the same sign: a pattern high on paths 0 and 1 and low on 2 and 3, which is
+    the shape of the divider's I output (it falls after path 1's pulse and rises after path 3's). At the
+    switch gates (`signoff sim ... lo --corner tt,ff_cold --samples 0`, lo_s0.dat, f_LO 1.0 GHz, crossings
+    at VDD/2 and at 0.75 V over the last five periods) paths 0 and 2 match within 0.08 ps on both edges,
+    while path 1's pulse ends 0.45-0.52 ps before path 3's at tt and ff_cold on both banks: the end of the
+    CLKB paths' pulses coincides with the N-latch's I and IB outputs switching, and those two reach the
+    retimers through different buffers (an inverter for I, the always-on transmission gate and an
+    inverter for IB). Which of the two, the I-shaped pattern or the 1-3 edge, sets the fixed term, and its
+    fix, are not found yet; a scratch copy of the lo circuit at 0.9 GHz with its RFIN and RFOUT held at
+    VSW through 50 ohm did not show the tone bench's BBR pattern (the Gm drives RFOUT there).
