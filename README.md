@@ -63,9 +63,9 @@ measure over 100-300 ns.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit c3c6ea4,
+Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit d47225c,
 which holds this commit's cells, layout, benches, model and configurations (the commit after it changes
-only the documents). It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`
+only the documents); the run of c3c6ea4 before it, on the same cells, gave the same table to the last digit. It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`
 and on `signoff/lna_core.toml` side by side. It ended **SIGNOFF PASS** for lna_core and **SIGNOFF OPEN**
 for kulan_notch: every row of the specification is met at every corner, and one project row is open,
 lo_emission_flo_mismatch (the LO's power at f_LO into the source over the 8 mismatch samples, -54.27 dBm
@@ -149,31 +149,34 @@ RFIN) that sends the switch edges' current at 4 f_LO and above into RFIN's own c
 
 ### Run time
 
-This `.ci/run` took 1505 s (25.1 min) of wall time and 169.7 min of CPU (168.5 min user and 1.2 min
-system for its children, as `times` printed) on this 8-core machine, within CI's 30 min and 180 min; the
-unit tests ran for 3.5 min beside the sign-off runs. The run before the cuts (commit 64eda29) took 2936 s and 365 min. The
-table below was generated from this run's folders by `python3 doc/run_time_table.py
-build/signoff/kulan_notch build/signoff/lna_core`: each bench run's time from its start to its last file.
-A run is one ngspice thread (the model bench runs two), but eight ran at once on eight cores, so these
-times add up to more than the CPU total; signoff's own DRC, LVS and extraction are not in it.
+This `.ci/run` took 653 s (10.9 min) of wall time and 68.8 min of CPU (68.0 min user and 0.8 min system
+for its children, as `times` printed) on this 8-core machine, within CI's 30 min and 180 min; the unit
+tests ran for 80 s beside the sign-off runs. The run of c3c6ea4, with the same 115 bench runs, took
+1505 s and 169.7 min: the time of one run moves by a factor of about 2.5 between runs on machines of this
+kind, so the budget is held against the slower figure. The run before the cuts (commit 64eda29) took
+2936 s and 365 min. The table below was generated from this run's folders by `python3
+doc/run_time_table.py build/signoff/kulan_notch build/signoff/lna_core`: each bench run's time from its
+start to its last file. A run is one ngspice thread (the model bench runs two), but eight ran at once on
+eight cores, so these times add up to more than the CPU total; signoff's own DRC, LVS and extraction are
+not in it. `make hr-study` runs outside CI and adds nothing here.
 
 | configuration | bench | runs | minutes a run (mean) | minutes in all |
 |---|---|---|---|---|
-| kulan_notch | tone | 12 | 4.12 | 49.4 |
-| kulan_notch | band | 8 | 4.29 | 34.3 |
-| kulan_notch | block | 4 | 7.10 | 28.4 |
-| kulan_notch | lo | 34 | 0.48 | 16.4 |
-| lna_core | core | 4 | 4.10 | 16.4 |
-| kulan_notch | model | 4 | 3.81 | 15.3 |
-| kulan_notch | lo_mm | 30 | 0.25 | 7.5 |
-| kulan_notch | swc | 1 | 7.19 | 7.2 |
-| kulan_notch | lo_stop | 1 | 3.89 | 3.9 |
-| kulan_notch, fault logic_retime_wrong_phase | lo | 4 | 0.77 | 3.1 |
-| kulan_notch, fault gm_rf_tenth | model | 1 | 2.23 | 2.2 |
-| kulan_notch | startup | 4 | 0.03 | 0.1 |
-| kulan_notch | loop | 4 | 0.02 | 0.1 |
-| kulan_notch | gm | 4 | 0.01 | 0.0 |
-| all | | 115 | | 184.4 |
+| kulan_notch | tone | 12 | 1.52 | 18.3 |
+| kulan_notch | band | 8 | 1.70 | 13.6 |
+| kulan_notch | block | 4 | 2.84 | 11.4 |
+| kulan_notch | lo | 34 | 0.21 | 7.2 |
+| kulan_notch | model | 4 | 1.48 | 5.9 |
+| lna_core | core | 4 | 1.40 | 5.6 |
+| kulan_notch | lo_mm | 30 | 0.12 | 3.6 |
+| kulan_notch | swc | 1 | 2.82 | 2.8 |
+| kulan_notch | lo_stop | 1 | 2.18 | 2.2 |
+| kulan_notch, fault logic_retime_wrong_phase | lo | 4 | 0.42 | 1.7 |
+| kulan_notch, fault gm_rf_tenth | model | 1 | 1.26 | 1.3 |
+| kulan_notch | startup | 4 | 0.01 | 0.0 |
+| kulan_notch | loop | 4 | 0.01 | 0.0 |
+| kulan_notch | gm | 4 | 0.00 | 0.0 |
+| all | | 115 | | 73.5 |
 
 Where the CPU went before, and the cuts, each held against the deck it replaced (design notes 52): the
 whole-LNA decks start the LO in order from design values with the tones, run 300 ns instead of 400 ns and
@@ -181,7 +184,7 @@ take reltol 3e-3 and trtol 20 (tone at tt: 283 to 135 s of CPU alone, gain and r
 the lo bench runs its start cases 28 ns at a 10 ps step, its settled case at 5 ps, and a mismatch sample
 its settled case alone (165 to 44 s at tt, alone on the machine); lo_mm and core take 5 ps steps. No row,
 corner, sample count, fault or extracted view went. On a 2-core machine the same run needs about 85-90 min
-of wall time, inside CI's 120 min; that is an estimate from the CPU total, not a measurement.
+of wall time at the slower run's CPU total, inside CI's 120 min; that is an estimate, not a measurement.
 
 ## Model
 
