@@ -8,7 +8,8 @@ chosen side. This module takes the LNA model at one corner (model.lna.Lna, its p
 simulations) and moves one knob at a time:
 
   gm           the Gm's active transconductance scaled by s (IBIAS, or fingers switched alike in the Gm and
-               its replica: the bias loop follows both);
+               its replica: the bias loop follows both); its capacitances, output conductance and R_F stay
+               as simulated, which a real knob would move too;
   overlap      every switch's conductance pulse stretched at its trailing edge, into its neighbour's;
   switches     every switch's conductance scaled (a lower VSW: more overdrive);
   path moved   one path's C_SH1 or duty moved by its mismatch;
@@ -209,8 +210,13 @@ def best_within_drop(lna, side, g_default_db, scales, limit=DROP_LIMIT_DB):
 GM_SCALES = np.round(np.arange(0.5, 1.51, 0.05), 3)
 OVERLAPS = (5e-12, 10e-12, 20e-12, 40e-12)
 SWITCH_SCALES = (1.1, 1.2)
-DUTY_SIGMA = 0.0015        # one path's duty, a fraction of T: the lo bench's 30 samples at tt spread 0.08-0.51 %
-C_SH1_SIGMA_REL = 2.8e-2 / math.sqrt(30 * 30 * 20)   # the kit's cap_mim_m3_1 mismatch, 20 units of 30 x 30 um
+# one path's duty, a fraction of T: an estimate from the lo bench's 30 samples at tt, whose spread of the
+# four paths reaches 0.08-0.51 %
+DUTY_SIGMA = 0.0015
+# C_SH1 of one path: the kit's cap_mim_m3_1 as the simulations use it (libs.tech/combined, sw_mm_cmim =
+# 4.7e-3 over sqrt(w l mult)); an instance's m = 20 copies share one draw, so the sigma is that of one
+# 30 x 30 um unit
+C_SH1_SIGMA_REL = 4.7e-3 / math.sqrt(30 * 30)
 COUPLINGS = ((4e-12, 0.0), (8e-12, 0.0), (12e-12, 0.0), (8e-12, 2e-12))
 # the three attempts at the rows, each the best over the Gm knob within the drop: the knob alone; with the
 # reference's overlap and stronger switches; and with the LSH coupling on top

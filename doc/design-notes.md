@@ -373,7 +373,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
       alike and costs 28-33 dB of gain, so the rejection there stays 11-46 dB: no side-selective null
       exists in the knob's range;
     - the most rejection with the Gm knob alone within 4.2 dB of gain drop (s from 0.5 to 1.5 in 0.05
-      steps): s = 0.6 every time, left 27.1 / 22.9 / 25.4 / 26.3 dB, right 25.8 / 24.0 / 26.5 / 21.8 dB;
+      steps; the model scales the Gm's transconductance alone, its capacitances and output conductance
+      stay): s = 0.6 every time, left 27.1 / 22.9 / 25.4 / 26.3 dB, right 25.8 / 24.0 / 26.5 / 21.8 dB;
       0.4-0.9 dB more than the default mode;
     - LO overlap (each switch pulse stretched at its trailing edge into the next path's, s = 1): 10 ps
       gives +1.2 / +1.0 / +1.1 / -0.8 dB on the left at 0.4-0.7 dB of gain drop; 20 ps gives +1.5 / +1.9 /
@@ -382,8 +383,10 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     - every switch's conductance 20 % higher: +1.1 / +1.1 / +0.9 / +0.3 dB left. That is more than a lower
       VSW gives: the core's conductance rises about 8 % per 0.1 V of gate overdrive at tt (its g(V_G)
       curve, before the body effect), and VSW 0.30 V is already the floor of R6-2;
-    - one path moved by three sigma of its mismatch at s = 0.6 (C_SH1 by the kit's cap_mim_m3_1 term,
-      0.06 %; the duty by 0.45 % of T): the rejection moves by 0.2 dB at the most. Mismatch does not
+    - one path moved by three sigma of its mismatch at s = 0.6 (C_SH1 by 0.047 %, the kit's cap_mim_m3_1
+      term as the simulations use it, 4.7e-3 over the square root of one 30 x 30 um unit, since the m = 20
+      copies of an instance share one draw; the duty by 0.45 % of T, a sigma of 0.15 % estimated from the
+      lo bench's 30 samples): the rejection moves by 0.004 dB for C_SH1 and 0.16 dB for the duty. Mismatch does not
       limit a notch this shallow; it would limit one at 45 dB, which is what the knob's tolerance would
       have been set from;
     - an added lever, the package node LSHk tied to the output bank's node of the opposite path BBR(k+2)
