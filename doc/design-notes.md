@@ -430,5 +430,89 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     CLKB paths' pulses coincides with the N-latch's I and IB outputs switching, and those two reach the
     retimers through different buffers (an inverter for I, the always-on transmission gate and an
     inverter for IB). Which of the two, the I-shaped pattern or the 1-3 edge, sets the fixed term, and its
-    fix, are not found yet; a scratch copy of the lo circuit at 0.9 GHz with its RFIN and RFOUT held at
-    VSW through 50 ohm did not show the tone bench's BBR pattern (the Gm drives RFOUT there).
+    fix, were not found in these runs (note 57 finds them); a scratch copy of the lo circuit at 0.9 GHz
+    with its RFIN and RFOUT held at VSW through 50 ohm did not show the tone bench's BBR pattern (the Gm
+    drives RFOUT there).
+57. The fixed f_LO term of note 56 came from the retiming gates' data racing the end of their own pulse.
+    Runs: a scratch copy of the lo bench's circuit (extracted core, f_LO 1.0 GHz, case s0 run 60 ns at
+    2 ps steps, crossings at VDD/2 averaged over the last 19 periods, the retimer's nodes saved) at tt,
+    ss_hot and ss_cold. Without the fix, path 3's pulse ended 0.42, 0.30 and 0.44 ps later than path 1's
+    (against 500 ps), while paths 0 and 2 matched within 0.10 ps. At tt IB rose 23 ps after CLKB crossed
+    VDD/2 (CLKB's fall, which ends path 1's pulse, not yet complete) and I fell 57 ps after it, 15 ps after
+    nd1 crossed: path 1's NAND saw its data pfet turn on and its data nfet turn off, and path 3's clock
+    nfet's source pulled down, while nd1 was still rising, so path 1's pulse ended early. Path 3's end saw
+    its data move 82-92 ps after CLKB; the Q and QB edges came 75-124 ps after CLK. The pulse ends' shift
+    is even against odd in time but lands as a 1-3 difference, and the 1-2 hand-over against the 3-0 one
+    moves paths 2 and 0 too: hence both pairs with one sign, the I-shaped pattern of note 56. Variants
+    (same scratch circuit, tt): the four data pfets as weak holders (0.42/1 um) left 1-3 at -0.09 ps but
+    0-2 at -0.17 ps; two more inverters on I and IB alone, -0.05 and -0.07 ps; two more inverters on all
+    four data lines, -0.05 and -0.02 ps (ss_hot -0.02 / -0.04, ss_cold -0.05 / -0.00). Tone bench at tt
+    (scratch copies with signoff's start-up file), f_LO into the source: -65.66 dBm before, -81.1 dBm with
+    the I and IB inverters alone, -87.2 dBm with all four; BBR0-BBR2 and BBR1-BBR3 +0.69 / +0.66 mV before,
+    -0.03 / -0.03 mV after. Fix: lna_logen's four data lines each end in two more inverters (1/2.5 um,
+    then 2/5 um; DI, DIB, DQ, DQB), about 50 ps, so every data edge comes 75-145 ps after the clock edge
+    that ends its pulse. The cost is margin: Q now falls 47 ps (ss_hot) and 58 ps (ss_cold) before the next
+    CLK edge at 1.0 GHz (105 and 116 ps before); the retimer's output nd dips by at most 0.20-0.23 V
+    outside its pulse at ss_hot and ss_cold with the fix, as without it (the clock's coupling).
+    Under signoff (`signoff sim signoff/kulan_notch.toml tone --corner tt`, then ss_hot and ff_cold, 8
+    mismatch samples each, extracted core): lo_emission_flo -91.95 / -79.40 / -91.25 dBm at tt / ss_hot /
+    ff_cold (-65.66 / -71.68 / -62.76 before); gain 7.154 / 7.187 / 6.992 dB, rejection 27.30 / 22.01 /
+    26.08 dB, S11 -18.38 / -16.11 dB at tt / ss_hot, all as before within 0.02 dB. The mismatch samples
+    are a new draw, since the 16 new devices take their own random numbers: worst -52.54 dBm at tt (3 of
+    8 above -57), -53.21 at ss_hot (3 of 8), -52.88 at ff_cold (3 of 8); note 58 takes up the random part.
+58. The random part of the f_LO emission, after note 57, and why -60 dBm over 8 samples is out of reach
+    inside the power row. Runs: scratch copies of the tone bench's runs (extracted core, f_LO 0.9 GHz, the
+    eight switch gates saved; the f_LO phasor of the port current over the 200 ns window, gate crossings at
+    0.9 V), one bank's last buffer of path 0 weakened by 8 % in its pfet or nfet, four runs a corner solved
+    for the phasor per ps of each edge (paths k = 1-3 rotated by -k 90 degrees; checked at tt on path 1's
+    start, within 4 %):
+
+    | corner | L start | L end | R start | R end | RFIN / RFOUT folded, pp | L gates' gap at 0.9 / 0.75 V | L rise / fall 10-90 % |
+    |---|---|---|---|---|---|---|---|
+    | tt | 6.7 uA/ps | 6.2 | 1.0 | 0.5 | 53.0 / 38.2 mV | +5.1 to +6.6 / -3.6 to -2.1 ps | 52.9 / 48.3 ps |
+    | ss_hot | 4.3 | 4.4 | 0.7 | 0.4 | 63.9 / 58.5 mV | +13.4 to +17.0 / +2.1 to +5.8 ps | 79.9 / 64.9 ps |
+    | ff_cold | 11.2 | 9.6 | 1.5 | 0.6 | 46.6 / 35.2 mV | +0.1 to +1.0 / -6.5 to -5.7 ps | 39.0 / 34.7 ps |
+
+    -57 dBm into the source is 8.9 uA at f_LO and -60 dBm 6.3 uA, so one ps on one input-bank edge is about
+    -60 dBm at tt and -56 dBm at ff_cold; 0.1 % of duty (1.1 ps at 0.9 GHz) is as much. The start and end
+    phasors lie 74 degrees apart at tt; the input bank carries 90 % of it (the output bank's pattern is
+    RFIN's f_LO amplified by the Gm, BBR about -2.2 times BBL in every sample). The mechanism, as estimated
+    (not simulated apart): each path's gate couples its switch's overlap and channel charge into RFIN, some
+    0.7 pC an edge or 1.8 mA at f_LO a path, which the four phases cancel; a path's edge late by dt leaves
+    about omega dt of it. The edges measured in samples 1, 2, 3 and 5 at tt (same runs with the gates
+    saved), times these sensitivities, give 75-90 % of each sample's measured phasor, within 10 degrees: the
+    rest is not timing, so a proxy row built on the lo bench's edges would read 1-2.5 dB low and fails
+    R7-2's 1 dB (not built). Opposite-path edge differences in those samples: 0.55 ps rms on the starts and
+    0.71 ps on the ends, 0.39 and 0.50 ps a path. Which stages set them (scratch lo circuit at tt, 10 mV in
+    series with one device's gate, times the kit's Vt sigma of that device, 3.356 mV um / sqrt(W L) nfet and
+    5.856 mV um pfet): the first taper's pfet 0.21 ps (start), the NAND's clock pfet 0.19 ps (end) and clock
+    nfet 0.16 ps (start), the first taper's nfet 0.12 ps (end), the second taper 0.10 / 0.08 ps, the core's
+    buffers 0.04-0.05 ps, the data nfet 0.04 ps: 0.29 ps a start and 0.25 ps an end from Vt alone; the
+    measured spread is 1.3-2 times that, so other mismatch parameters, or stages not perturbed here, carry
+    the rest. Attempts on the random part (tone bench at tt, the same 8 samples, the same draws since only
+    widths change):
+    - attempt 1, the first taper twice as wide (+1.38 mW of LO at 1.0 GHz in the lo circuit): worst -48.07
+      dBm, 4 of 8 above -57 (note 57's design: -52.54, 3 of 8): the pulses came 3 ps wider and the NAND drives
+      twice the load. Not kept.
+    - attempt 2, a smaller hand-over waveform from equal, simultaneous edges: the first taper's pfet at 44
+      um closes the gap at 0.9 V to +0.5 ps; RFIN's hand-over falls from 53.0 to 33.8 mV pp but the
+      sensitivity rises 18 % (end edge 6.0 to 7.1 uA/ps) and gain falls 0.30 dB; at 50 and 60 um (8.6 and
+      18.8 ps of overlap) 24 and 21 mV pp, +35 % and +23 %, gain 6.37 and 5.22 dB. The other way, 36 and 32
+      um (gaps of 13 and 21 ps): -22 % and -46 %, with rejection 26.19 and 24.75 dB at tt (27.30), where
+      ss_hot has 2.0 dB of margin. Not kept.
+    - attempt 3, the NAND and the first taper twice as wide with the taper's pfet at 1.8x to hold the width
+      (+2.62 mW): every sample 2.0-5.6 dB lower, worst -56.11 dBm, 1 of 8 above -57; but the band bench
+      reads 59.62 mW at 1.0 GHz (row: 60 mW) and the lo bench at ss_cold 0.504 % of duty spread (row
+      lo_duty_spread_sys: 0.5 %), with a 0-2 and 1-3 duty difference of 0.10 and 0.15 % back at ss_cold
+      without mismatch. Not kept.
+    Why -60 dBm is out of reach in the power row: the worst of 8 samples needs 2.4 times less (14.9 to 6.3
+    uA). By area that is 5.8 times every per-path stage (sigma goes as 1/sqrt(W L)); twice the NAND and the
+    first taper already cost 2.6 mW of the 3.0 mW left (56.99 mW at 1.0 GHz, tt, with note 57), and the
+    second taper has 198 um of gate a path against their 90 um. Cancelling the gate charge (a capacitor from
+    each path's inverted gate to RFIN, an estimated 0.35 pF a path) charges 0.35 pF at f_LO four times:
+    about 4.5 mW by C V^2 f, and 1.4 pF more at RFIN (note 51: 3-5 pF there cost 1.5-3.7 dB of gain). A loop
+    that pairs 0 with 2 and 1 with 3 needs both the start and the end differences of each pair held (two
+    phasors 74 degrees apart: four controls) to about 0.1 ps, 0.01 % of duty, below the 0.02 % that R7-1
+    sets for its own offset. A wider gap halves the sensitivity only at a rejection cost the slow corner
+    does not have. The row stays open with the figures of note 57's design; ss_hot and ff_cold reach -53.21
+    and -52.88 dBm on the same draw (note 57).
