@@ -10,3 +10,7 @@ Small inputs for the measure tests, written by the project.
   `signoff sim` prints for each run (`bench corner param=value: figure=value, ...`), for the table modes of
   `measure.sweep`. The passband case holds the gain 8 - 0.08 |offset - 5 MHz| dB with -14 dB at -40 MHz and
   -12 dB at +40 MHz, whose edges and notch depths the test states.
+- `match_noise/`: `match_noise.sp`, the bench's lossy pi match between a noiseless source and a noiseless load
+  with each loss resistor's .noise part, which `tests/test_model_match_noise.py` runs with ngspice in a
+  temporary folder and holds the model's match-noise formula against; `good.dat` and one hand-written fault a
+  file (empty, header only, missing column, short row, garbled token, nan) for the test's record reader.
