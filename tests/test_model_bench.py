@@ -12,11 +12,11 @@ def test_core_capacitance_spreads_the_on_state_over_the_paths():
     c_on0[0, 2] = c_on0[2, 0] = -0.4e-12   # RFIN-BBL0 through it
     c_on0[0, 3] = c_on0[3, 0] = -0.2e-12   # RFIN-BBL1, an off path beside it
     total = bench.core_capacitance(c_off, c_on0)
-    assert total[0, 0] == pytest.approx(2.8e-12)
+    assert total[0, 0] == pytest.approx(2.8e-12, rel=1e-9, abs=0)
     for k in range(4):
         # RFIN-BBL0 of the on path stays the off state's (zero here); the off path's change is spread
-        assert total[0, 2 + k] == pytest.approx(-0.05e-12)
-        assert total[2 + k, 2 + k] == pytest.approx(2e-12)
+        assert total[0, 2 + k] == pytest.approx(-0.05e-12, rel=1e-9, abs=0)
+        assert total[2 + k, 2 + k] == pytest.approx(2e-12, rel=1e-9, abs=0)
     assert np.allclose(total, total.T)
 
 

@@ -163,10 +163,10 @@ def test_transfer_fit():
 
 def test_noise_split_known_parts():
     out = blocks.noise_split(blocks.read_raw(CASES / "gm_noise_raw.txt", rows=2), 27.0, sense_ohm=1e-3)
-    assert out["noise_rf_a2"] == pytest.approx([4e-23, 4e-23])
-    assert out["noise_bias_a2"] == pytest.approx([5e-24, 5e-24])
-    assert out["noise_d_a2"] == pytest.approx([3.1e-21, 3.1e-21])
-    assert out["noise_a2"] == pytest.approx([3.145e-21, 3.145e-21])
+    assert out["noise_rf_a2"] == pytest.approx([4e-23, 4e-23], rel=1e-9, abs=0)
+    assert out["noise_bias_a2"] == pytest.approx([5e-24, 5e-24], rel=1e-9, abs=0)
+    assert out["noise_d_a2"] == pytest.approx([3.1e-21, 3.1e-21], rel=1e-9, abs=0)
+    assert out["noise_a2"] == pytest.approx([3.145e-21, 3.145e-21], rel=1e-9, abs=0)
     assert out["r_f_ohm"] == pytest.approx(K4T27 / 4e-23, rel=1e-6)
 
 

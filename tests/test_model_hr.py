@@ -78,13 +78,13 @@ def test_coupling_goes_to_the_opposite_and_quarter_paths():
     model = small_lna()
     left = hr.with_coupling(model, 8e-12, 2e-12, 3)
     c = left.c_bbnet
-    assert c[8, 6] == pytest.approx(-8e-12) and c[6, 8] == pytest.approx(-8e-12)     # LSH0 - BBR2
-    assert c[8, 7] == pytest.approx(-2e-12)                                         # LSH0 - BBR3
-    assert c[9, 4] == pytest.approx(-2e-12) and c[9, 7] == pytest.approx(-8e-12)     # LSH1 - BBR0, BBR3
-    assert c[0, 8] == pytest.approx(-30e-12)                                        # C_SH1 40 - 10 pF
+    assert c[8, 6] == pytest.approx(-8e-12, rel=1e-9, abs=0) and c[6, 8] == pytest.approx(-8e-12, rel=1e-9, abs=0)     # LSH0 - BBR2
+    assert c[8, 7] == pytest.approx(-2e-12, rel=1e-9, abs=0)                                         # LSH0 - BBR3
+    assert c[9, 4] == pytest.approx(-2e-12, rel=1e-9, abs=0) and c[9, 7] == pytest.approx(-8e-12, rel=1e-9, abs=0)     # LSH1 - BBR0, BBR3
+    assert c[0, 8] == pytest.approx(-30e-12, rel=1e-9, abs=0)                                        # C_SH1 40 - 10 pF
     assert np.allclose(c.sum(axis=1), model.c_bbnet.sum(axis=1))                  # nothing more to VSS
     right = hr.with_coupling(model, 8e-12, 2e-12, 1).c_bbnet
-    assert right[8, 5] == pytest.approx(-2e-12) and right[8, 7] == 0
+    assert right[8, 5] == pytest.approx(-2e-12, rel=1e-9, abs=0) and right[8, 7] == 0
     with pytest.raises(ModelError):
         hr.with_coupling(model, 8e-12, 2e-12, 2)
     with pytest.raises(ModelError):
@@ -94,7 +94,7 @@ def test_coupling_goes_to_the_opposite_and_quarter_paths():
 def test_path_caps_move_one_path():
     model = small_lna()
     c = hr.with_path_caps(model, 2, 1e-12).c_bbnet
-    assert c[2, 10] == pytest.approx(-41e-12) and c[0, 8] == pytest.approx(-40e-12)
+    assert c[2, 10] == pytest.approx(-41e-12, rel=1e-9, abs=0) and c[0, 8] == pytest.approx(-40e-12, rel=1e-9, abs=0)
 
 
 # SEARCHES
@@ -161,5 +161,5 @@ def test_cli_fails_on_a_missing_dump(tmp_path, capsys):
 def test_series_cap_moves_c_s_and_c_sh2():
     model = small_lna(c_s=5e-12)
     c = hr.with_series_cap(model, 10e-12, -20e-12).c_bbnet
-    assert c[1, 5] == pytest.approx(-15e-12) and c[5, 1] == pytest.approx(-15e-12)
-    assert c[5].sum() == pytest.approx(80e-12) and c[1].sum() == pytest.approx(40e-12)
+    assert c[1, 5] == pytest.approx(-15e-12, rel=1e-9, abs=0) and c[5, 1] == pytest.approx(-15e-12, rel=1e-9, abs=0)
+    assert c[5].sum() == pytest.approx(80e-12, rel=1e-9, abs=0) and c[1].sum() == pytest.approx(40e-12, rel=1e-9, abs=0)

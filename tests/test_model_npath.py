@@ -174,14 +174,21 @@ def test_baseband_two_port_resonance_and_coupling():
 # SWITCH NOISE
 
 def test_switch_noise_of_a_pulse_is_its_mean_conductance():
-    s = 8
-    transfer = np.zeros(2 * s + 1, dtype=complex)
-    transfer[s] = 1.0
+    """A unit transfer at the centre sideband reads sum |m_k|^2 over the orders the sum keeps (|k| <= 3 S),
+    which Parseval's sum of the whole spectrum, 4 k T mean(g), bounds from above. An ideal rectangle's tail
+    beyond order K holds about 1 / (pi^2 K duty) of it: 1.7 % at S = 8, 0.34 % at the model's 40 sidebands."""
     g = rect(1024, 0) * 0.4
-    psd = npath.switch_noise_psd(transfer, g, 300.0)
-    assert psd == pytest.approx(4 * npath.K_B * 300.0 * 0.1, rel=1e-3)
+    spectrum = np.fft.fft(np.sqrt(4 * npath.K_B * 300.0 * g)) / 1024
+    for s, short in ((8, (0.012, 0.022)), (40, (0.002, 0.005))):
+        transfer = np.zeros(2 * s + 1, dtype=complex)
+        transfer[s] = 1.0
+        psd = npath.switch_noise_psd(transfer, g, 300.0)
+        kept = np.arange(-3 * s, 3 * s + 1)
+        assert psd == pytest.approx(np.sum(np.abs(spectrum[kept % 1024]) ** 2), rel=1e-9, abs=0)
+        deficit = 1 - psd / (4 * npath.K_B * 300.0 * 0.1)
+        assert short[0] < deficit < short[1]
     assert npath.switch_noise_psd(transfer, np.full(1024, 0.4), 300.0) == pytest.approx(
-        4 * npath.K_B * 300.0 * 0.4, rel=1e-9)
+        4 * npath.K_B * 300.0 * 0.4, rel=1e-9, abs=0)
 
 
 # TWO-TONE ALGEBRA: A KNOWN CUBIC
@@ -219,13 +226,13 @@ def test_available_emf():
 def test_bench_network_values():
     b = lna.bench_network(ROOT)
     assert b["rs"] == 50 and b["rload"] == 50
-    assert b["lm"] == pytest.approx(8.8e-9) and b["cm"] == pytest.approx(4.3e-12)
+    assert b["lm"] == pytest.approx(8.8e-9, rel=1e-9, abs=0) and b["cm"] == pytest.approx(4.3e-12, rel=1e-9, abs=0)
     assert b["rlm"] == pytest.approx(2 * math.pi * 0.9e9 * 8.8e-9 / 30, rel=1e-6)
     assert b["rcm"] == pytest.approx(1 / (2 * math.pi * 0.9e9 * 4.3e-12 * 100), rel=1e-6)
     assert b["rcb"] == pytest.approx(1 / (2 * math.pi * 0.9e9 * 100e-12 * 100), rel=1e-6)
-    assert b["cpadi"] == pytest.approx(0.3e-12) and b["cpado"] == pytest.approx(0.2e-12)
+    assert b["cpadi"] == pytest.approx(0.3e-12, rel=1e-9, abs=0) and b["cpado"] == pytest.approx(0.2e-12, rel=1e-9, abs=0)
     assert b["lpkg"] == pytest.approx(396e-9) and b["rpkg"] == pytest.approx(4.976)
-    assert b["cwrfin"] == pytest.approx(100e-15)
+    assert b["cwrfin"] == pytest.approx(100e-15, rel=1e-9, abs=0)
 
 
 def test_spice_values_and_garbled_expressions():
