@@ -232,7 +232,56 @@ or upkeep.
        The match is now a low-pass pi (4.3 pF shunt, 8.8 nH series to RFIN's own 5.6 pF): 25 dB less at
        4 f_LO, -54.6 dBm at the worst harmonic at ss_hot. At f_LO, in band, mismatch of the paths' timing
        leaves up to -54.27 dBm in 8 samples (limit -57 dBm): open after three attempts (design notes 50
-       and 51).
+       and 51); taken up again under R7-1.
      - ``tone`` at every corner and its 8 mismatch samples (rows lo_emission_flo, lo_emission,
        lo_emission_flo_mismatch, lo_emission_mismatch); ``tests/test_measure_tone.py`` (emission on known
        powers)
+   * - R7-1
+     - No single lever reaches -60 dBm at f_LO over the tone samples inside the power row: the fixed part
+       (about 0.45 mV) and the random part (about 1.1 mV) of the baseband pattern line up in a sample.
+     - high
+     - The fixed part removed first: the retimers' data edges raced the end of their own pulse; two more
+       inverters on each data line (lna_logen) take f_LO without mismatch from -65.66 to -91.95 dBm at
+       tt, -71.68 to -79.40 at ss_hot, -62.76 to -91.25 at ff_cold (design notes 57). Each lever on the
+       random part measured and costed before keeping it (design notes 58): twice the first taper, worse
+       (-48.07 dBm); equal, simultaneous edges raise the sensitivity 18 %; twice the NAND and first taper,
+       -56.11 dBm at 59.62 mW of the 60 mW row and lo_duty_spread_sys missed at ss_cold; charge
+       cancellation about 4.5 mW; a loop pairing 0 with 2 and 1 with 3 needs four controls held to about
+       0.01 % of duty. None kept; the row stays pending with -52.54 dBm (3 of 8), out of reach as analysed.
+     - ``tone`` at every corner (row lo_emission_flo) and its 8 samples at tt (lo_emission_flo_mismatch,
+       pending); ``band`` (row power); the lo circuit and tone runs of design notes 57 and 58
+   * - R7-2
+     - A proxy row from "dB per ps of one path" passes failing samples and misses the worst corner.
+     - high
+     - Measured as asked: the phasor per ps of each edge at tt, ss_hot and ff_cold, both banks, sign kept
+       (design notes 58). The edges of four samples times those sensitivities give 75-90 % of the
+       measured phasor, so such a proxy reads 1-2.5 dB low, outside the 1 dB bar: not built. The samples
+       at ss_hot and ff_cold were run once (-53.21 and -52.88 dBm); no CI row holds them, for CPU (pending
+       lo_emission_mismatch_corners).
+     - the sensitivity runs and sample runs of design notes 57 and 58; ``signoff/pending``
+   * - R7-3
+     - HR's stretch lands in the opposite-path difference, and no emission row runs in HR.
+     - high
+     - The high-rejection mode is not built (design notes 55, pending hr_mode, which lists its emission
+       rows); nothing in the default mode stretches a path.
+     - ``signoff/pending`` (hr_mode)
+   * - R7-4
+     - Items 2b, 3 and 4 together overrun CI's 180 min of CPU.
+     - high
+     - No bench run is added by the emission work: the fix is in lna_logen, and its rows are the tone
+       bench's that ran before. The corners' samples stay out of CI (pending lo_emission_mismatch_corners,
+       about 24-60 min of CPU). The drawn Gm's tone run is timed before its key lands (its own issue).
+     - ``.ci/run`` (its printed CPU and wall; README Run time)
+   * - R7-5
+     - The drawn Gm's body pin VBN would short to VSS through the substrate.
+     - high
+     - Belongs to the drawn Gm (lna_gm in deep n-well); lna_gm is not drawn yet.
+     - the drawn Gm's issue (not built)
+   * - R7-6
+     - Both banks carry the f_LO pattern, and RFIN's hand-over waveform is large.
+     - medium
+     - Both banks measured: the output bank's pattern is RFIN's f_LO through the Gm (BBR about -2.2 times
+       BBL in each sample), and its own edges weigh 6-17 % of the input bank's. RFIN and RFOUT folded over
+       the LO period: 53.0 / 38.2 mV pp at tt, 63.9 / 58.5 at ss_hot, 46.6 / 35.2 at ff_cold; smaller with
+       overlapped edges (33.8 mV at a 0.5 ps gap) but the sensitivity rises, so not kept (design notes 58).
+     - the sensitivity runs of design notes 58

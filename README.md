@@ -133,7 +133,9 @@ within 5 mV in 4.04 us at tt and 3.97 us at ss_cold (design notes 40, which name
 run: the LO before its duty correction loop); it takes about 77 min of CPU a corner and is not part of CI.
 The VSW sweep, the passband sweep and the crossings are in design notes 37-39; the datasheet's sweeps are
 in `doc/datasheet.md` and design notes 47-48 and 54 (the first ran before the low-pass match of note 50).
-Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch, the passband's lower edge
+Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch (out of reach inside the
+power row after three recorded attempts, design notes 58; its samples at ss_hot and ff_cold were run once
+and are not in CI, for CPU), the passband's lower edge
 at ss_hot (-7.5 MHz against a budget of +/-8 MHz; no row covers it), a find in the kit's models, and the
 high-rejection mode, which is not built: the model puts the planned knobs (the Gm's gain, LO overlap, a
 lower VSW) at most 3.8 dB above the default mode's rejection within the 4.2 dB gain drop, far from the
@@ -145,7 +147,11 @@ other LO harmonic up to 12.75 GHz) hold the power into the 50 ohm source to the 
 limits at the antenna ("3GPP TS 36.101, E-UTRA UE radio transmission and reception", Section 7.9), counting
 no loss between the IP and the antenna. The bench's match is a low-pass pi (4.3 pF shunt, 8.8 nH series to
 RFIN) that sends the switch edges' current at 4 f_LO and above into RFIN's own capacitance (design notes
-50); into the 50 ohm load the 4 f_LO multiples stay at -30 to -36 dBm, for the next stage's filter.
+50); into the 50 ohm load the 4 f_LO multiples stay at -30 to -36 dBm, for the next stage's filter. At
+f_LO, in band, nothing filters: without mismatch the retimers' data once raced the end of their own
+pulses and left a fixed term (-62.8 dBm at ff_cold); the data lines now switch well after that end
+(design notes 57), and what is left is the paths' edge mismatch, 6-11 uA at f_LO per ps of one
+input-bank edge (design notes 58).
 
 ### Run time
 
