@@ -101,37 +101,38 @@ XPK1P PQB PQ VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=
 XPK2N PQ PQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak feedback
 XPK2P PQ PQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * DATA BUFFERS
-* Each data line ends in two more inverters (DI, DIB, DQ, DQB): about 50 ps at tt, so that every data edge comes
-* 75-145 ps after the clock edge that ends its pulse, not 23-57 ps (IB rose while CLKB was still falling, I fell
-* while nd1 was still rising). A data edge that overlaps the pulse's end moves that end: path 1's pulse ended
-* 0.42 ps before path 3's, and the output banks held a fixed 0-2/1-3 offset at f_LO (design notes 57).
-* Q still falls 47 ps before the next CLK edge at ss_hot, 1.0 GHz
+* Each data line ends in two more inverters (DI, DIB, DQ, DQB), about 50 ps at tt, so that every data edge comes
+* 73-176 ps after the clock edge that ends its pulse at tt, 1.0 GHz, not 23-124 ps: IB rose while CLKB was still
+* falling and I fell while nd1 was still rising, which ended path 1's pulse 0.42 ps before path 3's and left a
+* fixed 0-2/1-3 offset on the baseband nodes, f_LO at RFIN (design notes 57). The later, the closer to the next
+* pulse's start: Q falls 77 ps (tt), 46 ps (ss_hot) before the next CLK edge at 1.0 GHz. The first inverter at
+* 2/5 um, not 1/2.5 um, balances the two: -72.4 against -67.5 dBm of f_LO at ss_hot, 1.0 GHz
 XOIN i0 NQB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I = NQ
 XOIP i0 NQB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XDI1N i1 i0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay, small: ~25 ps
-XDI1P i1 i0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XDI1N i1 i0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay
+XDI1P i1 i0 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XDI2N I i1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the retimers' data gates
 XDI2P I i1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XMIN NQ VDD nqt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on TG: delay of the keeper inverter
 XMIP NQ VSS nqt VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 XOIBN ib0 nqt VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ib = !NQ
 XOIBP ib0 nqt VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XDIB1N ib1 ib0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay, small: ~25 ps
-XDIB1P ib1 ib0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XDIB1N ib1 ib0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay
+XDIB1P ib1 ib0 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XDIB2N IB ib1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the retimers' data gates
 XDIB2P IB ib1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XOQN q0 PQB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Q = PQ
 XOQP q0 PQB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XDQ1N q1 q0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay, small: ~25 ps
-XDQ1P q1 q0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XDQ1N q1 q0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay
+XDQ1P q1 q0 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XDQ2N Q q1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the retimers' data gates
 XDQ2P Q q1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XMQN PQ VDD pqt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on TG
 XMQP PQ VSS pqt VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
 XOQBN qb0 pqt VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Qb = !PQ
 XOQBP qb0 pqt VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
-XDQB1N qb1 qb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay, small: ~25 ps
-XDQB1P qb1 qb0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XDQB1N qb1 qb0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay
+XDQB1P qb1 qb0 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 XDQB2N QB qb1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the retimers' data gates
 XDQB2P QB qb1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2
 * RETIMING AND TAPER

@@ -241,13 +241,13 @@ or upkeep.
        (about 0.45 mV) and the random part (about 1.1 mV) of the baseband pattern line up in a sample.
      - high
      - The fixed part removed first: the retimers' data edges raced the end of their own pulse; two more
-       inverters on each data line (lna_logen) take f_LO without mismatch from -65.66 to -91.95 dBm at
-       tt, -71.68 to -79.40 at ss_hot, -62.76 to -91.25 at ff_cold (design notes 57). Each lever on the
+       inverters on each data line (lna_logen) take f_LO without mismatch from -65.66 to -86.20 dBm at
+       tt, -71.68 to -84.06 at ss_hot, -62.76 to -85.09 at ff_cold (design notes 57). Each lever on the
        random part measured and costed before keeping it (design notes 58): twice the first taper, worse
        (-48.07 dBm); equal, simultaneous edges raise the sensitivity 18 %; twice the NAND and first taper,
        -56.11 dBm at 59.62 mW of the 60 mW row and lo_duty_spread_sys missed at ss_cold; charge
        cancellation about 4.5 mW; a loop pairing 0 with 2 and 1 with 3 needs four controls held to about
-       0.01 % of duty. None kept; the row stays pending with -52.54 dBm (3 of 8), out of reach as analysed.
+       0.01 % of duty. None kept; the row stays pending with -52.50 dBm (3 of 8), out of reach as analysed.
      - ``tone`` at every corner (row lo_emission_flo) and its 8 samples at tt (lo_emission_flo_mismatch,
        pending); ``band`` (row power); the lo circuit and tone runs of design notes 57 and 58
    * - R7-2
@@ -256,7 +256,7 @@ or upkeep.
      - Measured as asked: the phasor per ps of each edge at tt, ss_hot and ff_cold, both banks, sign kept
        (design notes 58). The edges of four samples times those sensitivities give 75-90 % of the
        measured phasor, so such a proxy reads 1-2.5 dB low, outside the 1 dB bar: not built. The samples
-       at ss_hot and ff_cold were run once (-53.21 and -52.88 dBm); no CI row holds them, for CPU (pending
+       at ss_hot and ff_cold were run once (-53.08 and -52.80 dBm); no CI row holds them, for CPU (pending
        lo_emission_mismatch_corners).
      - the sensitivity runs and sample runs of design notes 57 and 58; ``signoff/pending``
    * - R7-3

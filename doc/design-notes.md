@@ -449,17 +449,23 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     four data lines, -0.05 and -0.02 ps (ss_hot -0.02 / -0.04, ss_cold -0.05 / -0.00). Tone bench at tt
     (scratch copies with signoff's start-up file), f_LO into the source: -65.66 dBm before, -81.1 dBm with
     the I and IB inverters alone, -87.2 dBm with all four; BBR0-BBR2 and BBR1-BBR3 +0.69 / +0.66 mV before,
-    -0.03 / -0.03 mV after. Fix: lna_logen's four data lines each end in two more inverters (1/2.5 um,
-    then 2/5 um; DI, DIB, DQ, DQB), about 50 ps, so every data edge comes 75-145 ps after the clock edge
-    that ends its pulse. The cost is margin: Q now falls 47 ps (ss_hot) and 58 ps (ss_cold) before the next
-    CLK edge at 1.0 GHz (105 and 116 ps before); the retimer's output nd dips by at most 0.20-0.23 V
-    outside its pulse at ss_hot and ss_cold with the fix, as without it (the clock's coupling).
-    Under signoff (`signoff sim signoff/kulan_notch.toml tone --corner tt`, then ss_hot and ff_cold, 8
-    mismatch samples each, extracted core): lo_emission_flo -91.95 / -79.40 / -91.25 dBm at tt / ss_hot /
-    ff_cold (-65.66 / -71.68 / -62.76 before); gain 7.154 / 7.187 / 6.992 dB, rejection 27.30 / 22.01 /
-    26.08 dB, S11 -18.38 / -16.11 dB at tt / ss_hot, all as before within 0.02 dB. The mismatch samples
-    are a new draw, since the 16 new devices take their own random numbers: worst -52.54 dBm at tt (3 of
-    8 above -57), -53.21 at ss_hot (3 of 8), -52.88 at ff_cold (3 of 8); note 58 takes up the random part.
+    -0.03 / -0.03 mV after. Fix: lna_logen's four data lines each end in two more inverters (2/5 um each;
+    DI, DIB, DQ, DQB), about 50 ps at tt, so every data edge comes 73-176 ps after the clock edge that ends
+    its pulse at tt, 1.0 GHz (23-124 ps before). The later the data, the closer to the next pulse's start: Q
+    now falls 77 ps (tt), 46 ps (ss_hot) and 60 ps (ss_cold) before the next CLK edge at 1.0 GHz. A first
+    cut with the first inverter at 1/2.5 um put -91.95 dBm at f_LO at tt but -67.54 dBm at ss_hot, 1.0 GHz
+    (`make datasheet-sweeps`; -72.81 dBm before the fix): its data came too near the next start there. At
+    2/5 um (scratch tone runs, then the sweeps again) f_LO reads -86.20 dBm at tt and -72.36 dBm at ss_hot,
+    1.0 GHz, the worst of the band at both corners. The retimer's output nd dips by at most 0.20-0.23 V
+    below its peak outside its pulse at tt, ss_hot and ss_cold, with the fix as without it (the clock's
+    coupling). Under signoff (`signoff sim signoff/kulan_notch.toml tone --corner tt`, then ss_hot and
+    ff_cold, 8 mismatch samples each, extracted core): lo_emission_flo -86.20 / -84.06 / -85.09 dBm at tt /
+    ss_hot / ff_cold (-65.66 / -71.68 / -62.76 before); gain 7.153 / 7.185 / 6.993 dB, rejection 27.30 /
+    22.01 / 26.08 dB, S11 -18.37 / -16.11 dB at tt / ss_hot, all as before within 0.02 dB; the band bench's
+    power at 1.0 GHz, tt, 57.08 mW (56.71 before). The mismatch samples are a new draw, since the 16 new
+    devices take their own random numbers: worst -52.50 dBm at tt (3 of 8 above -57), -53.08 at ss_hot (3 of
+    8), -52.80 at ff_cold (3 of 8); note 58 takes up the random part, on runs of the first cut (1/2.5 um),
+    whose worst samples read within 0.2 dB of these.
 58. The random part of the f_LO emission, after note 57, and why -60 dBm over 8 samples is out of reach
     inside the power row. Runs: scratch copies of the tone bench's runs (extracted core, f_LO 0.9 GHz, the
     eight switch gates saved; the f_LO phasor of the port current over the 200 ns window, gate crossings at
@@ -492,8 +498,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     the rest. Attempts on the random part (tone bench at tt, the same 8 samples, the same draws since only
     widths change):
     - attempt 1, the first taper twice as wide (+1.38 mW of LO at 1.0 GHz in the lo circuit): worst -48.07
-      dBm, 4 of 8 above -57 (note 57's design: -52.54, 3 of 8): the pulses came 3 ps wider and the NAND drives
-      twice the load. Not kept.
+      dBm, 4 of 8 above -57 (the first cut of note 57: -52.54, 3 of 8): the pulses came 3 ps wider and the
+      NAND drives twice the load. Not kept.
     - attempt 2, a smaller hand-over waveform from equal, simultaneous edges: the first taper's pfet at 44
       um closes the gap at 0.9 V to +0.5 ps; RFIN's hand-over falls from 53.0 to 33.8 mV pp but the
       sensitivity rises 18 % (end edge 6.0 to 7.1 uA/ps) and gain falls 0.30 dB; at 50 and 60 um (8.6 and
@@ -507,12 +513,12 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
       without mismatch. Not kept.
     Why -60 dBm is out of reach in the power row: the worst of 8 samples needs 2.4 times less (14.9 to 6.3
     uA). By area that is 5.8 times every per-path stage (sigma goes as 1/sqrt(W L)); twice the NAND and the
-    first taper already cost 2.6 mW of the 3.0 mW left (56.99 mW at 1.0 GHz, tt, with note 57), and the
+    first taper already cost 2.6 mW of the 2.9 mW left (57.08 mW at 1.0 GHz, tt, with note 57), and the
     second taper has 198 um of gate a path against their 90 um. Cancelling the gate charge (a capacitor from
     each path's inverted gate to RFIN, an estimated 0.35 pF a path) charges 0.35 pF at f_LO four times:
     about 4.5 mW by C V^2 f, and 1.4 pF more at RFIN (note 51: 3-5 pF there cost 1.5-3.7 dB of gain). A loop
     that pairs 0 with 2 and 1 with 3 needs both the start and the end differences of each pair held (two
     phasors 74 degrees apart: four controls) to about 0.1 ps, 0.01 % of duty, below the 0.02 % that R7-1
     sets for its own offset. A wider gap halves the sensitivity only at a rejection cost the slow corner
-    does not have. The row stays open with the figures of note 57's design; ss_hot and ff_cold reach -53.21
-    and -52.88 dBm on the same draw (note 57).
+    does not have. The row stays open with the figures of note 57's design: -52.50 dBm at tt, and on the
+    same draw -53.08 and -52.80 dBm at ss_hot and ff_cold (note 57).
