@@ -161,9 +161,9 @@ f_LO - 40 MHz, tt and ss_hot.
 
 | f_LO | gain at +5 MHz, tt / ss_hot | rejection at -40 MHz, tt / ss_hot | S11, tt / ss_hot |
 |---|---|---|---|
-| 0.70 GHz | 7.73 / 7.52 dB | 27.27 / 22.01 dB | -11.91 / -9.54 dB |
-| 0.85 GHz | 7.40 / 7.36 dB | 27.21 / 21.97 dB | -22.61 / -16.02 dB |
-| 1.00 GHz | 6.35 / 6.50 dB | 27.34 / 21.91 dB | -9.97 / -9.99 dB |
+| 0.70 GHz | 7.73 / 7.52 dB | 27.27 / 22.00 dB | -11.91 / -9.54 dB |
+| 0.85 GHz | 7.40 / 7.36 dB | 27.22 / 21.97 dB | -22.62 / -16.02 dB |
+| 1.00 GHz | 6.35 / 6.51 dB | 27.34 / 21.89 dB | -9.96 / -10.00 dB |
 
 - Gain falls about 1.0-1.4 dB from 0.7 to 1.0 GHz. Rejection is flat over the band (27.2-27.3 dB at tt,
   21.9-22.0 dB at ss_hot).
@@ -181,16 +181,19 @@ between the IP and the antenna: -57 dBm below 1 GHz and -47 dBm above.
 
 | f_LO | at f_LO, tt / ss_hot | worst other harmonic, tt / ss_hot |
 |---|---|---|
-| 0.70 GHz | -67.11 / -72.38 dBm | -54.44 / -51.70 dBm |
-| 0.85 GHz | -65.77 / -71.35 dBm | -55.20 / -54.46 dBm |
-| 1.00 GHz | -65.25 / -72.81 dBm | -57.37 / -54.67 dBm |
+| 0.70 GHz | -88.12 / -93.15 dBm | -55.54 / -52.13 dBm |
+| 0.85 GHz | -89.20 / -89.09 dBm | -56.08 / -54.45 dBm |
+| 1.00 GHz | -88.24 / -72.36 dBm | -58.14 / -54.61 dBm |
 
 - Each hand-over from one path to the next draws about 40 fC from RFIN. The four hand-overs are alike,
   so the current sits at 4 f_LO and its multiples; the even-against-odd difference of the CLK and CLKB
   paths adds 2 f_LO. The low-pass pi sends it into RFIN's own capacitance: 25 dB less at 4 f_LO than the
   shunt-L, series-C match (design notes 50).
-- At f_LO, which lies in the band, mismatch between the paths' timing sets the emission. Over the tone
-  bench's 8 mismatch samples it reaches about -54 dBm, above -57 dBm; this row is open (design notes 51).
+- At f_LO, which lies in the band, the nominal figure is small since the retimers' data no longer race the
+  ends of their own pulses (design notes 57); it rises toward 1.0 GHz at ss_hot, where the data come
+  close to the next pulse's start. Mismatch between the paths' edges sets the emission at f_LO: over the
+  tone bench's 8 mismatch samples it reaches about -53 dBm, above -57 dBm; this row is open, out of reach
+  inside the power row (design notes 58).
 - Into the 50 ohm load at RFOUT, the 4 f_LO multiples stay at -30 to -36 dBm; the next stage's input
   filter must take them.
 
@@ -203,13 +206,13 @@ splits the deck's power_mw by pin from the deck's own measures (mean current of 
 | supply pin | what it feeds | power |
 |---|---|---|
 | VDD | Gm and its bias loop | 12.84 mW |
-| VDDLO | LO generator and the last buffers | 43.87 mW |
-| total | the row power (<= 60 mW) | 56.71 mW |
+| VDDLO | LO generator and the last buffers | 44.25 mW |
+| total | the row power (<= 60 mW) | 57.08 mW |
 
 The LO side (the generator and the last buffers that switch the gates of SW_L and SW_R at f_LO) takes
 77 % of the supply power. Review finding DR4 (`doc/design_review.rst`) is this budget: its fix, the last
-buffers' pfets at 3.75 times their nfet (design notes 34), keeps the total at 56.71 mW, the same as the
-row power in the signoff run.
+buffers' pfets at 3.75 times their nfet (design notes 34), keeps the total at 57.08 mW; the retimers' data delays of design notes 57
+add about 0.3 mW.
 
 ## Layout
 

@@ -14,21 +14,21 @@ Key figures of those runs:
 | figure | tt | ss_hot |
 |---|---|---|
 | switched-LC: gain at +5 MHz (dB) | 7.15 | 7.19 |
-| switched-LC: rejection at -40 MHz (dB) | 27.31 | 21.95 |
-| switched-C copy: gain at +5 MHz (dB) | 7.16 | 7.18 |
-| switched-C copy: rejection at -40 MHz (dB) | 18.98 | 18.97 |
-| LC less switched-C rejection at -40 MHz (dB) | 8.33 | 2.97 |
-| tone bench, f_LO 0.70 GHz: gain / rejection / S11 (dB) | 7.73 / 27.27 / -11.91 | 7.52 / 22.01 / -9.54 |
-| tone bench, f_LO 0.85 GHz: gain / rejection / S11 (dB) | 7.40 / 27.21 / -22.61 | 7.36 / 21.97 / -16.02 |
-| tone bench, f_LO 1.00 GHz: gain / rejection / S11 (dB) | 6.35 / 27.34 / -9.97 | 6.50 / 21.91 / -9.99 |
-| tone bench, f_LO 0.70 GHz: LO emission at f_LO / worst other harmonic (dBm) | -67.11 / -54.44 | -72.38 / -51.70 |
-| tone bench, f_LO 0.85 GHz: LO emission at f_LO / worst other harmonic (dBm) | -65.77 / -55.20 | -71.35 / -54.46 |
-| tone bench, f_LO 1.00 GHz: LO emission at f_LO / worst other harmonic (dBm) | -65.25 / -57.37 | -72.81 / -54.67 |
+| switched-LC: rejection at -40 MHz (dB) | 27.31 | 21.94 |
+| switched-C copy: gain at +5 MHz (dB) | 7.15 | 7.18 |
+| switched-C copy: rejection at -40 MHz (dB) | 18.97 | 18.97 |
+| LC less switched-C rejection at -40 MHz (dB) | 8.34 | 2.97 |
+| tone bench, f_LO 0.70 GHz: gain / rejection / S11 (dB) | 7.73 / 27.27 / -11.91 | 7.52 / 22.00 / -9.54 |
+| tone bench, f_LO 0.85 GHz: gain / rejection / S11 (dB) | 7.40 / 27.22 / -22.62 | 7.36 / 21.97 / -16.02 |
+| tone bench, f_LO 1.00 GHz: gain / rejection / S11 (dB) | 6.35 / 27.34 / -9.96 | 6.51 / 21.89 / -10.00 |
+| tone bench, f_LO 0.70 GHz: LO emission at f_LO / worst other harmonic (dBm) | -88.12 / -55.54 | -93.15 / -52.13 |
+| tone bench, f_LO 0.85 GHz: LO emission at f_LO / worst other harmonic (dBm) | -89.20 / -56.08 | -89.08 / -54.45 |
+| tone bench, f_LO 1.00 GHz: LO emission at f_LO / worst other harmonic (dBm) | -88.24 / -58.14 | -72.36 / -54.61 |
 
 Power split (band_power.log: band bench, f_LO 1.0 GHz, tt, extracted lna_core, other blocks schematic):
 
 | supply pin | power (mW) |
 |---|---|
 | VDD (Gm and its bias loop) | 12.83 |
-| VDDLO (LO generator and last buffers) | 43.87 |
-| total (the deck's power_mw) | 56.71 |
+| VDDLO (LO generator and last buffers) | 44.25 |
+| total (the deck's power_mw) | 57.08 |
