@@ -1,11 +1,14 @@
 """lna_core layout: four identical path slices stacked in y, each with its SW_L, SW_R and their last
-buffers, between rail dummies; run as `$PYTHON_EXE layout/lna_core.py OUT.gds`.
+buffers, between rail dummies; run as `$PYTHON_EXE layout/lna_core.py OUT.gds`, which also writes the LEF
+abstract OUT.lef beside it (CLASS BLOCK: a PIN for each port of cells/lna_core.spice on the shapes drawn as
+that port's, and all other metal as OBS).
 
 One slice, from its base up: VSS rail on a p-tap strip; the n row BL_N | SW_L | SW_R | BR_N (gate bars
 on top); the gate channel (GL and GR in metal 2 over the n gate bars, LO in metal 1 over the p gate
 bars); the p row BL_P over SW_L, BR_P over SW_R in n-well (gate bars below); VDD rail on an n-tap strip.
 RFIN and RFOUT are metal 3 spines over SW_L and SW_R; VDD and VSS are metal 3 spines at both sides.
 """
+import os
 import sys
 
 import klayout.db as db
@@ -16,6 +19,7 @@ LICON, LI, MCON, MET1 = (66, 44), (67, 20), (67, 44), (68, 20)
 VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
 NSDM, PSDM, NPC, LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+LEF_LAYER = {LI: "li1", MET1: "met1", MET2: "met2", MET3: "met3"}  # the kit's LEF names, from the bottom up
 
 # GEOMETRY RULES (um)
 L = 0.15              # gate length
@@ -57,10 +61,16 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("lna_core")
+        self.pins = {}  # port: [(layer, DBox)], the shapes that the LEF gives as its PIN
 
     def rect(self, layer, x1, y1, x2, y2):
         box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.top.shapes(self.layout.layer(*layer)).insert(box)
+        return box
+
+    def pin(self, layer, net, x1, y1, x2, y2):
+        """A rectangle that is also a shape of the LEF pin of the port `net`."""
+        self.pins.setdefault(net, []).append((layer, self.rect(layer, x1, y1, x2, y2)))
 
     def cuts(self, layer, x1, y1, x2, y2):
         """Cuts of `layer` centred in a box, as many as fit."""
@@ -218,8 +228,8 @@ def main(out):
         track(d, swl, 1, t_hi, ny + WF_SW - 0.1)
         track(d, swr, 0, t_lo, t_mid)
         track(d, swr, 1, t_hi, ny + WF_SW - 0.1)
-        d.rect(MET2, 0.3, t_lo, swl["strips"][0], t_mid)
-        d.rect(MET2, swr["strips"][-1], t_lo, right - 0.3, t_mid)
+        d.pin(MET2, f"BBL{k}", 0.3, t_lo, swl["strips"][0], t_mid)
+        d.pin(MET2, f"BBR{k}", swr["strips"][-1], t_lo, right - 0.3, t_mid)
         d.label(MET2, f"BBL{k}", 0.5, (t_lo + t_mid) / 2)
         d.label(MET2, f"BBR{k}", right - 0.5, (t_lo + t_mid) / 2)
         # GATE LINES: GL and GR in metal 2 over the n gate bars, from the buffer drains
@@ -245,7 +255,7 @@ def main(out):
         d.label(MET2, f"GR{k}", brn["strips"][-1] - 0.5, (g_lo + g_hi) / 2)
         # LO: p gate bar in metal 1 across the slice, down to the buffer n gate bars at both ends
         pbar = blp["bar"]
-        d.rect(MET1, bln["gx"][0], pbar[0], brn["gx"][1], pbar[1])
+        d.pin(MET1, f"LO{k}", bln["gx"][0], pbar[0], brn["gx"][1], pbar[1])
         d.rect(MET1, bln["gx"][0], bln["bar"][0], bln["gx"][1], pbar[1])
         d.rect(MET1, brn["gx"][0], brn["bar"][0], brn["gx"][1], pbar[1])
         d.label(MET1, f"LO{k}", bln["gx"][0] + 0.3, (pbar[0] + pbar[1]) / 2)
@@ -265,7 +275,7 @@ def main(out):
     y_lo, y_hi = rails["VDD"][0], ytop + 1.0
     for net, (a0, a1, b0, b1) in spines.items():
         for xa, xb in ((a0, a1), (b0, b1)):
-            d.rect(MET3, xa, y_lo, xb, y_hi)
+            d.pin(MET3, net, xa, y_lo, xb, y_hi)
             for yr in rails[net]:
                 d.stack13(xa, yr, xb, yr + 1.0)
         d.label(MET3, net, (a0 + a1) / 2 if net == "VSS" else (b0 + b1) / 2, y_hi - 0.5)
@@ -275,12 +285,65 @@ def main(out):
         s0, s1 = swx + SD / 2, swx + SD / 2 + nf * PITCH
         xs = [s0 + (i + 0.5) * (s1 - s0) / n for i in range(n)]
         for xc in xs:
-            d.rect(MET3, xc - M3_SPINE / 2, base0 + N_Y, xc + M3_SPINE / 2, head + 2.0)
-        d.rect(MET3, xs[0] - M3_SPINE / 2, head, xs[-1] + M3_SPINE / 2, head + 2.0)
+            d.pin(MET3, net, xc - M3_SPINE / 2, base0 + N_Y, xc + M3_SPINE / 2, head + 2.0)
+        d.pin(MET3, net, xs[0] - M3_SPINE / 2, head, xs[-1] + M3_SPINE / 2, head + 2.0)
         d.label(MET3, net, (xs[0] + xs[-1]) / 2, head + 1.0)
     d.layout.write(out)
+    lef = os.path.splitext(out)[0] + ".lef"
+    write_lef(d, lef)
     box = d.top.dbbox()
-    print(f"lna_core: {box.width():.2f} x {box.height():.2f} um -> {out}")
+    print(f"lna_core: {box.width():.2f} x {box.height():.2f} um -> {out}, {lef}")
+
+
+# LEF ABSTRACT: the pins in the order of the .subckt line of cells/lna_core.spice, with (DIRECTION, USE)
+PINS = [("RFIN", "INPUT", "ANALOG"), ("RFOUT", "OUTPUT", "ANALOG"),
+        *((f"BBL{k}", "INOUT", "ANALOG") for k in range(4)),   # baseband nodes: the capacitors outside
+        *((f"BBR{k}", "INOUT", "ANALOG") for k in range(4)),
+        *((f"LO{k}", "INPUT", "SIGNAL") for k in range(4)),    # the buffers' inputs, from lna_logen
+        ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
+
+
+def write_lef(d, path):
+    """MACRO lna_core, CLASS BLOCK, over the cell's bounding box; the PINs on the shapes that d.pin drew
+    and, per metal, the rest of that metal as OBS (rectangles, or a polygon where a piece is none); all in
+    the layout's own coordinates, so ORIGIN is minus the box's lower left corner."""
+    um = d.layout.dbu
+    box = d.top.bbox()
+    missing = [name for name, _, _ in PINS if name not in d.pins]
+    if missing or set(d.pins) - {name for name, _, _ in PINS}:
+        raise SystemExit(f"lna_core.lef: pins drawn {sorted(d.pins)}, ports {[name for name, _, _ in PINS]}")
+
+    def rect(b):
+        return f"RECT {b.left * um:.3f} {b.bottom * um:.3f} {b.right * um:.3f} {b.top * um:.3f} ;"
+
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO lna_core",
+             "  CLASS BLOCK ;", "  FOREIGN lna_core ;",
+             f"  ORIGIN {-box.left * um:.3f} {-box.bottom * um:.3f} ;",
+             f"  SIZE {box.width() * um:.3f} BY {box.height() * um:.3f} ;", "  SYMMETRY X Y ;"]
+    pinned = {layer: db.Region() for layer in LEF_LAYER}
+    for name, direction, use in PINS:
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for layer in LEF_LAYER:
+            boxes = [dbox.to_itype(um) for on, dbox in d.pins[name] if on == layer]
+            lines += [f"      LAYER {LEF_LAYER[layer]} ;"] * bool(boxes) + [f"        {rect(b)}" for b in boxes]
+            for b in boxes:
+                pinned[layer].insert(b)
+        lines += ["    END", f"  END {name}"]
+    lines.append("  OBS")
+    for layer, lef_name in LEF_LAYER.items():
+        rest = (db.Region(d.top.shapes(d.layout.layer(*layer))) - pinned[layer]).merged()
+        if rest.is_empty():
+            continue
+        lines.append(f"    LAYER {lef_name} ;")
+        for piece in rest.decompose_convex_to_region().each():
+            if piece.is_box():
+                lines.append(f"      {rect(piece.bbox())}")
+            else:
+                points = " ".join(f"{p.x * um:.3f} {p.y * um:.3f}" for p in piece.each_point_hull())
+                lines.append(f"      POLYGON {points} ;")
+    lines += ["  END", "END lna_core", "", "END LIBRARY", ""]
+    with open(path, "w") as f:
+        f.write("\n".join(lines))
 
 
 if __name__ == "__main__":
