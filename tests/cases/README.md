@@ -14,3 +14,5 @@ Small inputs for the measure tests, written by the project.
   with each loss resistor's .noise part, which `tests/test_model_match_noise.py` runs with ngspice in a
   temporary folder and holds the model's match-noise formula against; `good.dat` and one hand-written fault a
   file (empty, header only, missing column, short row, garbled token, nan) for the test's record reader.
+- `xschem/kulan_notch_tb.sch`: one instance of `xschem/kulan_notch.sym` with a labelled net on each pin, which
+  `tests/test_xschem_symbol.py` netlists with xschem to check the instance line's port order.
