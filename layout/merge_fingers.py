@@ -1,9 +1,11 @@
-"""Magic's flat netlist with each device's fingers merged into one instance (w summed, nf = fingers,
+"""Magic's flat netlist with each MOS device's fingers merged into one instance (w summed, nf = fingers,
 junctions summed), so benches evaluate one model instance per device as the schematic does; wiring
-capacitors and every other line are kept. python3 layout/merge_fingers.py IN.spice OUT.spice"""
+capacitors, the kit's MIM capacitors and poly resistors, and every other line are kept as they are.
+python3 layout/merge_fingers.py IN.spice OUT.spice"""
 import sys
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
+PASSIVES = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2", "sky130_fd_pr__res_high_po")
 
 
 def merge(lines):
@@ -12,6 +14,9 @@ def merge(lines):
         f = line.split()
         if not f or not f[0][0] in "Xx" or len(f) < 6:
             out.append(line)
+            continue
+        if any(model.startswith(PASSIVES) for model in f[3:5]):
+            out.append(line)                                # a capacitor (two pins) or resistor (three)
             continue
         d, g, s, b, model = f[1:6]
         p = dict(kv.split("=", 1) for kv in f[6:])
