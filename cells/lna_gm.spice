@@ -10,6 +10,8 @@ XMP OUT GP VDD VBP sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=88.45 as=88.45
 
 * GATE COUPLING AND BIAS
 * 12x the gate's effective capacitance (Miller included): 0.33-0.47 dB of loss per gate at 0.7 GHz
+* Top plate (capm, metal 4) first, on IN; the bottom plate (metal 3) on the gate: its capacitance to the
+* substrate then loads the gate, behind the coupler, and not the input node
 XCN IN GN sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 XCP IN GP sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 * 2.5 kohm: this R C (about 35 ns) sets how fast a DC step at IN, such as the LO starting or a blocker's
