@@ -3,9 +3,10 @@
 #   make test                      unit tests of measure/, model/ and doc/, and signoff run on every configuration in signoff/
 #   make sim BENCH=lo CORNER=tt    one bench at one corner while designing (no mismatch samples)
 #   make signoff                   signoff run on every configuration in signoff/
-#   make layout                    the drawn core, build/layout/lna_core.gds (klayout.db)
-#   make layout-pex                its extraction with each device's fingers merged, for the whole-LNA benches
-#   make layout-png                its plot, doc/layout_lna_core.png
+#   make layout                    the drawn leaves, build/layout/lna_core.gds and lna_gm.gds, with their LEF
+#                                  abstracts (klayout.db)
+#   make layout-pex                their extractions with each device's fingers merged, for the whole-LNA benches
+#   make layout-png                their plots, doc/layout_lna_core.png and doc/layout_lna_gm.png
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 BENCH   ?= tone
@@ -28,13 +29,17 @@ sim: layout-pex
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/lna_core.py build/layout/lna_core.gds
+	$(KLAYOUT_PYTHON) layout/lna_gm.py build/layout/lna_gm.gds
 
 layout-pex: layout
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core --out build/layout/extract --to build/layout/extract
 	$(PYTHON) layout/merge_fingers.py build/layout/extract/lna_core.spice build/layout/lna_core.pex.spice
+	$(SIGNOFF) extract signoff/lna_gm.toml lna_gm --out build/layout/extract_gm --to build/layout/extract_gm
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_gm/lna_gm.spice build/layout/lna_gm.pex.spice
 
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/lna_core.gds doc/layout_lna_core.png
+	$(PYTHON) layout/plot_layout.py build/layout/lna_gm.gds doc/layout_lna_gm.png
 
 # The configurations run side by side (lna_core's checks are short and mostly one thread each), and the
 # unit tests beside them; each one's output is printed whole when it ends.

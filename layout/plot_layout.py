@@ -1,6 +1,7 @@
 """Plot of a flat GDS (boundaries and texts of the drawing layers): python3 layout/plot_layout.py IN.gds OUT.png"""
 import struct
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -14,6 +15,7 @@ BOUNDARY, TEXT, LAYER, DATATYPE, TEXTTYPE, XY, ENDEL, STRING, UNITS = (
 
 # drawn bottom to top: (layer, datatype): name, colour, alpha
 STYLE = {
+    (64, 18): ("dnwell", "#e6e6a0", 0.35),
     (64, 20): ("nwell", "#c8c8c8", 0.35),
     (65, 20): ("diff", "#2e8b57", 0.7),
     (65, 44): ("tap", "#8fbc8f", 0.7),
@@ -22,6 +24,7 @@ STYLE = {
     (68, 20): ("met1", "#1f77b4", 0.35),
     (69, 20): ("met2", "#ff7f0e", 0.35),
     (70, 20): ("met3", "#8c564b", 0.30),
+    (71, 20): ("met4", "#17becf", 0.25),
 }
 
 
@@ -81,7 +84,8 @@ def main(gds, png):
     ax.set_aspect("equal")
     ax.set_xlabel("x (um)")
     ax.set_ylabel("y (um)")
-    ax.set_title("lna_core layout (drawn by layout/lna_core.py; plot by layout/plot_layout.py)", fontsize=9)
+    cell = Path(gds).stem
+    ax.set_title(f"{cell} layout (drawn by layout/{cell}.py; plot by layout/plot_layout.py)", fontsize=9)
     ax.legend(loc="upper left", bbox_to_anchor=(1.01, 1), fontsize=7)
     fig.tight_layout()
     fig.savefig(png)
