@@ -67,6 +67,24 @@ def core_view(text, name):
     _fail(f"{name}.log: cannot tell the view of lna_core from {said!r}")
 
 
+LEAVES = ("lna_core", "lna_gm")     # the drawn leaves
+
+
+def drawn_view(text, name):
+    """The drawn leaves that a log's runs simulated extracted (a tuple, in LEAVES' order), from the list of
+    schematics on signoff sim's last line."""
+    m = re.search(r"^Not a sign-off\. (.*?); runs in ", text, re.M)
+    if not m:
+        _fail(f"{name}.log: no line 'Not a sign-off. ...; runs in': the log is cut or not signoff sim's")
+    said = m.group(1)
+    if said.startswith("Schematic of "):
+        cells = [c.strip() for c in said[len("Schematic of "):].split(",")]
+        return tuple(leaf for leaf in LEAVES if leaf not in cells)
+    if said.startswith("Extracted netlists"):
+        return LEAVES
+    _fail(f"{name}.log: cannot tell the views of the drawn leaves from {said!r}")
+
+
 def _runs(text, name, bench):
     """{(corner, {param: float}): figures} of one bench's runs in a log; a run without figures fails."""
     out = []
@@ -154,10 +172,10 @@ def load(folder):
     """Every curve and the view of lna_core in each log: {name: (data, view)}."""
     texts = {name: _read(folder, name) for name in LOGS}
     return {
-        "passband_lc": (passband(texts["passband_lc"], "passband_lc", False), core_view(texts["passband_lc"], "passband_lc")),
-        "passband_sc": (passband(texts["passband_sc"], "passband_sc", True), core_view(texts["passband_sc"], "passband_sc")),
-        "tone_flo": (tone_flo(texts["tone_flo"], "tone_flo"), core_view(texts["tone_flo"], "tone_flo")),
-        "band_power": (band_power(texts["band_power"], "band_power"), core_view(texts["band_power"], "band_power")),
+        "passband_lc": (passband(texts["passband_lc"], "passband_lc", False), drawn_view(texts["passband_lc"], "passband_lc")),
+        "passband_sc": (passband(texts["passband_sc"], "passband_sc", True), drawn_view(texts["passband_sc"], "passband_sc")),
+        "tone_flo": (tone_flo(texts["tone_flo"], "tone_flo"), drawn_view(texts["tone_flo"], "tone_flo")),
+        "band_power": (band_power(texts["band_power"], "band_power"), drawn_view(texts["band_power"], "band_power")),
     }
 
 
@@ -167,11 +185,12 @@ STYLE = {"tt": dict(color="tab:blue"), "ss_hot": dict(color="tab:red")}
 
 
 def _view_words(*views):
-    """How the runs held lna_core; the other blocks are always schematics."""
+    """How the runs held the drawn leaves (each view a tuple of the leaves extracted); the other blocks are
+    always schematics."""
+    def one(v):
+        return ("extracted " + " and ".join(v) + ", other blocks schematic") if v else "every block schematic"
     views = sorted(set(views))
-    if views == ["extracted"]:
-        return "extracted lna_core, other blocks schematic"
-    return "lna_core " + " and ".join(views) + ", other blocks schematic"
+    return one(views[0]) if len(views) == 1 else "runs differ: " + "; ".join(one(v) for v in views)
 
 
 def _save(fig, path):

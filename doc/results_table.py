@@ -1,16 +1,17 @@
 """Write the README's results table from a signoff run: one line per row of the specification and of the
 project's own rows, the figure at each corner (the `at` points joined by ' / ', a mismatch run as its
-smallest..largest), whether the limit is met, and which view of lna_core the row's bench simulates.
+smallest..largest), whether the limit is met, and which views of the drawn leaves (lna_core, lna_gm) the
+row's bench simulates.
 
     python3 doc/results_table.py [build/signoff/kulan_notch]  > table.md
 
 Reads spec/values.csv of the run and the limits from signoff/kulan_notch.toml with its included file.
-The lna_core column is read from the netlists that signoff wrote for the run (spec/<bench>/<corner>/
-cells.spice): "extracted" where they hold lna_core's extraction, "schematic" where they hold its
-schematic, "none" where the bench holds no lna_core; blank for a bench the run did not simulate. The
-other blocks are always schematics.
+The column "lna_core / lna_gm" is read from the netlists that signoff wrote for the run
+(spec/<bench>/<corner>/cells.spice), one word for each drawn leaf: "extracted" where they hold its
+extraction, "schematic" where they hold its schematic, "none" where the bench holds no such cell; blank
+for a bench the run did not simulate. The other blocks are always schematics.
 Fails (exit 1) on a missing file, column or row, a value that is not a number, or a bench whose runs
-hold lna_core in different views.
+hold a leaf in different views.
 """
 import csv
 import math
@@ -20,6 +21,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+LEAVES = ["lna_core", "lna_gm"]     # the drawn leaves
 
 
 def specs(config="signoff/kulan_notch.toml"):
@@ -31,18 +33,23 @@ def specs(config="signoff/kulan_notch.toml"):
     return rows
 
 
-def core_view(cells):
-    """The view of lna_core in one run's netlist (signoff's cells.spice): "extracted" where signoff put an
-    extraction in, "schematic" where it put the schematic, "none" where the run holds no lna_core."""
-    text = cells.read_text()
-    if "* lna_core, extracted" in text:
+def leaf_view(text, leaf):
+    """The view of one leaf in a run's netlist text (signoff's cells.spice): "extracted" where signoff put
+    an extraction in, "schematic" where it put the schematic, "none" where the run holds no such cell."""
+    if f"* {leaf}, extracted" in text:
         return "extracted"
-    return "schematic" if re.search(r"^\.subckt lna_core\s", text, re.M | re.I) else "none"
+    return "schematic" if re.search(rf"^\.subckt {leaf}\s", text, re.M | re.I) else "none"
 
 
-def core_views(run):
-    """{bench: view} for every bench folder of the run (spec/<bench>/<corner>/cells.spice). Fails where a
-    run folder has no cells.spice, or where one bench's runs disagree."""
+def core_view(cells):
+    """lna_core's view in one run's netlist file."""
+    return leaf_view(cells.read_text(), "lna_core")
+
+
+def core_views(run, leaves=("lna_core",)):
+    """{bench: view} for every bench folder of the run (spec/<bench>/<corner>/cells.spice), the views of
+    `leaves` joined by ' / '. Fails where a run folder has no cells.spice, or where one bench's runs
+    disagree."""
     out = {}
     for bench in sorted(p for p in (Path(run) / "spec").iterdir() if p.is_dir()):
         found = set()
@@ -50,9 +57,11 @@ def core_views(run):
             cells = folder / "cells.spice"
             if not cells.is_file():
                 raise SystemExit(f"results_table: {cells} is missing")
-            found.add(core_view(cells))
+            text = cells.read_text()
+            found.add(" / ".join(leaf_view(text, leaf) for leaf in leaves))
         if len(found) != 1:
-            raise SystemExit(f"results_table: the runs of bench {bench.name} hold lna_core as {sorted(found) or 'nothing'}")
+            raise SystemExit(f"results_table: the runs of bench {bench.name} hold {' / '.join(leaves)} as "
+                             f"{sorted(found) or 'nothing'}")
         out[bench.name] = found.pop()
     return out
 
@@ -90,9 +99,10 @@ def cell(points):
     return " / ".join(f"{v:.4g}" for _, v in points) if points else ""
 
 
-def table(rows, vals, views=None):
+def table(rows, vals, views=None, leaves=("lna_core",)):
     views = views or {}
-    head = "| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |"
+    head = ("| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | "
+            + " / ".join(leaves) + " | status |")
     lines = [head, "|" + "---|" * 10]
     for spec in rows:
         got = vals.get(spec["name"], [])
@@ -115,7 +125,7 @@ def table(rows, vals, views=None):
 
 def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/kulan_notch"
-    print(table(specs(), values(run), core_views(run)))
+    print(table(specs(), values(run), core_views(run, LEAVES), LEAVES))
     return 0
 
 

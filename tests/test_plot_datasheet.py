@@ -25,7 +25,7 @@ def logs(tmp_path):
 def test_known_curves():
     data = pd.load(CASES / "good")
     lc, view = data["passband_lc"]
-    assert view == "extracted" and sorted(lc) == ["ss_hot", "tt"] and len(lc["tt"]) == 24
+    assert view == ("lna_core",) and sorted(lc) == ["ss_hot", "tt"] and len(lc["tt"]) == 24
     assert lc["tt"][5] == 8 and lc["tt"][-60] == pytest.approx(1.5)       # 8 - 0.1 |offset - 5 MHz|
     assert pd.rejection(lc["tt"])[-40] == pytest.approx(22)               # 8 - (-14)
     assert pd.rejection(lc["ss_hot"])[-40] == pytest.approx(17)
@@ -40,6 +40,17 @@ def test_known_curves():
 def test_schematic_view_is_read():
     text = (CASES / "good" / "tone_flo.log").read_text().replace("lna_logen,", "lna_logen, lna_core,")
     assert pd.core_view(text, "tone_flo") == "schematic"
+
+
+def test_drawn_views_are_read():
+    text = (CASES / "good" / "tone_flo.log").read_text()
+    assert pd.drawn_view(text, "tone_flo") == ("lna_core",)
+    both = text.replace("Schematic of lna_gm, ", "Schematic of ")
+    assert both != text and pd.drawn_view(both, "tone_flo") == ("lna_core", "lna_gm")
+    assert pd._view_words(("lna_core", "lna_gm")) == "extracted lna_core and lna_gm, other blocks schematic"
+    assert pd._view_words(()) == "every block schematic"
+    with pytest.raises(MeasureError):
+        pd.drawn_view(text.replace("Not a sign-off.", "Not signed."), "tone_flo")
 
 
 def test_plots_small_and_readme_names_the_runs(logs, tmp_path):

@@ -76,3 +76,22 @@ def test_garbled_value_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         rt.values(tmp_path)
+
+
+def test_both_drawn_leaves_are_read(tmp_path):
+    gm_ext = "* The cells of bench tone\n* lna_gm, extracted by the project\n* lna_gm\n.subckt lna_gm A B\n.ends\n"
+    bench_runs(tmp_path, "tone", [gm_ext + EXTRACTED, EXTRACTED + gm_ext])
+    bench_runs(tmp_path, "gm", [gm_ext])
+    bench_runs(tmp_path, "lo", [SCHEMATIC])
+    assert rt.core_views(tmp_path, rt.LEAVES) == {"gm": "none / extracted", "lo": "schematic / none",
+                                                   "tone": "extracted / extracted"}
+    head = rt.table([], {}, {}, rt.LEAVES).splitlines()[0]
+    assert head.endswith("| lna_core / lna_gm | status |")
+
+
+def test_one_leaf_in_two_views_fails(tmp_path):
+    gm_ext = "* lna_gm, extracted by the project\n.subckt lna_gm A B\n.ends\n"
+    gm_sch = "* lna_gm\n.subckt lna_gm A B\n.ends\n"
+    bench_runs(tmp_path, "tone", [EXTRACTED + gm_ext, EXTRACTED + gm_sch])
+    with pytest.raises(SystemExit):
+        rt.core_views(tmp_path, rt.LEAVES)
