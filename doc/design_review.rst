@@ -223,6 +223,16 @@ or upkeep.
        or row runs in CI; its model study runs outside CI (``make hr-study``, about 5 min of wall for the
        four corners side by side).
      - ``.ci/run`` (the CPU and wall time it prints; README Run time, from ``doc/run_time_table.py``)
+   * - R6-5
+     - The drawn Gm's budgets are invisible to a capacitance-only extraction (gate and source-strap
+       resistance), and its wires between blocks would go.
+     - high
+     - layout/lna_gm.py computes each device's gate resistance (fingers strapped from both ends) and
+       source strap from the drawn geometry and the kit's sheet and contact resistances, and prints them:
+       1.89 / 1.70 ohm against 2 ohm, 0.071 / 0.048 ohm against 0.2 ohm. The top keeps CWRFIN and CWRFOUT.
+       A drain-resistance estimate (2.2 ohm a device, 0.16 dB) kept the drains fully contacted (design
+       notes 59).
+     - ``tests/test_layout_gm.py`` (the budgets on known answers, a factor of 2 caught); cells/kulan_notch.spice
    * - R6-6
      - The LO's emission at RFIN, measured by no row: -33.4 dBm at 4 f_LO into the 50 ohm source at tt
        (-29.9 dBm at ss_hot), 13-17 dB above the receiver spurious-emission limits at the antenna.
@@ -270,13 +280,17 @@ or upkeep.
      - high
      - No bench run is added by the emission work: the fix is in lna_logen, and its rows are the tone
        bench's that ran before. The corners' samples stay out of CI (pending lo_emission_mismatch_corners,
-       about 24-60 min of CPU). The drawn Gm's tone run is timed before its key lands (its own issue).
+       about 24-60 min of CPU). The drawn Gm's tone run was timed before its key landed: 103.4 s of CPU
+       against 102.7 s with its schematic, side by side (design notes 59); its dummies are tied, its
+       fingers merged in the netlist the benches simulate.
      - ``.ci/run`` (its printed CPU and wall; README Run time)
    * - R7-5
      - The drawn Gm's body pin VBN would short to VSS through the substrate.
      - high
-     - Belongs to the drawn Gm (lna_gm in deep n-well); lna_gm is not drawn yet.
-     - the drawn Gm's issue (not built)
+     - The drawn Gm's NMOS sits in a p-well inside deep n-well (the DNW on VDD through an n-well ring),
+       tapped to VBN; the substrate tie is VSS. Magic's extraction keeps VBN a net of its own (the NMOS
+       body on VBN, not VSS), and LVS matches the schematic's ports (design notes 59).
+     - ``signoff run signoff/lna_gm.toml`` (drc, lvs, pex, lef); the LNA's benches on the extracted Gm
    * - R7-6
      - Both banks carry the f_LO pattern, and RFIN's hand-over waveform is large.
      - medium

@@ -6,8 +6,8 @@ input-side baseband capacitor C_SH1 has an in-package inductor in series, resona
 switches move that short to f_LO +/- 40 MHz, so the transmit leakage 40 MHz below the LO meets a notch at
 RFIN. The design follows "A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE Self-Interference at
 >= 40 MHz Offset" (Sections II-A to II-C). Every block is a hand-written transistor netlist in `cells/`; the
-switch core `lna_core` is also drawn (`layout/lna_core.py`), and every bench that holds it simulates its
-extraction. A Python model (`model/`) takes its parameters from simulations of the blocks at each corner and
+switch core `lna_core` and the Gm `lna_gm` are also drawn (`layout/lna_core.py`, `layout/lna_gm.py`), and
+every bench that holds them simulates their extractions. A Python model (`model/`) takes its parameters from simulations of the blocks at each corner and
 gives the noise figure, the out-of-band IIP3 and the gain against the transistors. The datasheet is
 `doc/datasheet.md`.
 
@@ -30,7 +30,7 @@ gives the noise figure, the out-of-band IIP3 and the gain against the transistor
 
 | cell | file | what it holds |
 |---|---|---|
-| `lna_gm` | `cells/lna_gm.spice` | inverter Gm (NMOS 400/0.2 um, PMOS 600/0.15 um), MIM gate coupling, res_high_po gate bias (2.5 kohm), R_F from OUT to IN (input match) |
+| `lna_gm` | `cells/lna_gm.spice`, drawn by `layout/lna_gm.py` | inverter Gm (NMOS 400/0.2 um, PMOS 600/0.15 um), MIM gate coupling, res_high_po gate bias (2.5 kohm), R_F from OUT to IN (input match) |
 | `lna_dcloop` | `cells/lna_dcloop.spice` | VGN from IBIAS (200 uA), a 1/10 replica of the Gm pair held at VSW by a PMOS-input OTA driving VGP |
 | `lna_logen` | `cells/lna_logen.spice` | CLK2X receiver, CLK/CLKB splitter with a duty correction loop, TSPC divide-by-two with static outputs, four retiming NANDs, taper |
 | `lna_core` | `cells/lna_core.spice`, drawn by `layout/lna_core.py` | SW_L 0..3, SW_R 0..3 (nfet_01v8_lvt) and one last buffer per switch, each its own instance |
@@ -238,6 +238,21 @@ at the four corners (row model_agreement, 1 dB), its gain at f_LO-40 MHz within 
 4.09-4.66 dB (row nf, 8 dB) and the OOB IIP3 27.9-30.0 dBm (stretch row, 15 dBm). With C_P taken out, the
 model's rejection falls by 6.3-8.7 dB. The whole table is in `doc/datasheet.md`.
 
+## Views
+
+What an integrator takes to place the IP, and where each comes from:
+
+| view | file | made by |
+|---|---|---|
+| SPICE subcircuits, one block a file, and the top | `cells/*.spice` | written by hand |
+| schematic symbol of the top, pins in the subcircuit's order | `xschem/kulan_notch.sym` | written by hand; `tests/test_xschem_symbol.py` netlists a schematic holding it with xschem and checks the instance line |
+| layout of the switch core and of the Gm | `build/layout/lna_core.gds`, `lna_gm.gds` | `make layout` (`layout/lna_core.py`, `layout/lna_gm.py`); not committed |
+| LEF abstracts of the drawn leaves (size, pins on their own metal, the rest as obstruction) | `build/layout/lna_core.lef`, `lna_gm.lef` | the same scripts, in the same run; signoff's lef check holds each against its layout |
+| extracted netlists (capacitance only, fingers merged) | `build/layout/lna_core.pex.spice`, `lna_gm.pex.spice` | `make layout-pex` |
+
+The other four blocks (lna_logen, lna_dcloop, lna_bbnet, lna_decap) and the top are not drawn; the top keeps
+its estimated wires between blocks (CWRFIN, CWRFOUT, CWLO0-3) until a drawn top replaces them.
+
 ## Commands
 
 Set up and run the main job (the tone bench at the typical corner on the extracted core: gain, rejection
@@ -260,9 +275,10 @@ While designing:
 - Another f_LO: `signoff sim signoff/kulan_notch.toml tone --corner tt --samples 0 --at flo=0.8e9` (a list
   such as `--at flo=0.7e9,0.8e9,0.9e9` sweeps it); `--schematic` simulates lna_core's schematic in place of
   its extraction.
-- `make layout` draws the core into `build/layout/lna_core.gds`; `make layout-pex` extracts it (capacitance
-  only) and merges each device's fingers, for the whole-LNA benches; `make layout-png` redraws
-  `doc/layout_lna_core.png`.
+- `make layout` draws the core and the Gm into `build/layout/lna_core.gds` and `lna_gm.gds`, each with its
+  LEF abstract beside it (`.lef`), and prints the Gm's gate and strap resistances; `make layout-pex`
+  extracts both (capacitance only) and merges each device's fingers, for the whole-LNA benches; `make
+  layout-png` redraws `doc/layout_lna_core.png` and `doc/layout_lna_gm.png`.
 - Outside CI, with their results in `doc/design-notes.md`: `make startup-lna` (the whole LNA from the
   supply ramp), `make vsw-sweep`, `make passband-sweep` and `make crossings`.
 - `make hr-study` runs the high-rejection mode's model study (`model/hr.py`: the model bench's block
@@ -277,7 +293,8 @@ While designing:
 
 ## Layout of the repository
 
-`cells/` (one block a file), `layout/` (the core's drawing script, its plot, the finger merge),
+`cells/` (one block a file), `layout/` (the core's and the Gm's drawing scripts, the plot, the finger merge),
+`xschem/` (the top's symbol, `kulan_notch.sym`),
 `benches/` (plain ngspice decks and the shared bench includes), `measure/` (Python measurements: coherent
 FFT, S11 from the port waves, duty and skew at the switch gates, phase margin, settling, sweeps; product
 code with tests in `tests/`), `model/` (the N-path model, its block simulations and its bench),

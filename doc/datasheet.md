@@ -117,7 +117,8 @@ to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 
 
 All four come from one run of `make datasheet-sweeps` (23 whole-LNA runs of `signoff sim`, logs in
 `$(OUT)/datasheet/`) on this tree's cells, benches and extracted core, drawn by `make datasheet-plots`
-(`doc/plot_datasheet.py`). Every run held the extracted lna_core with the other blocks as schematics.
+(`doc/plot_datasheet.py`). Every run held the extracted lna_core and lna_gm with the other blocks as
+schematics.
 `doc/plots/README.md`, written by the generator, lists each plot's run and the figures below.
 
 ### Gain and rejection against the RF offset
@@ -199,7 +200,7 @@ between the IP and the antenna: -57 dBm below 1 GHz and -47 dBm above.
 
 ## Power split
 
-The band bench at f_LO 1.0 GHz, tt, from `make datasheet-sweeps` (extracted lna_core). `measure.band`
+The band bench at f_LO 1.0 GHz, tt, from `make datasheet-sweeps` (extracted lna_core and lna_gm). `measure.band`
 splits the deck's power_mw by pin from the deck's own measures (mean current of each board supply over
 100-300 ns, times the board voltage):
 
@@ -222,7 +223,23 @@ The drawn switch core `lna_core` (`layout/lna_core.py`, plotted by `make layout-
 eight switches (SW_L 600/0.15 um, SW_R 200/0.15 um, nfet_01v8_lvt) with one last buffer each. From
 `signoff run signoff/lna_core.toml` (SIGNOFF PASS, the README's run): DRC clean in KLayout's and Magic's
 decks, LVS matched, core_skew 0.110 / 0.131 / 0.179 / 0.075 ps at tt / ss_hot / ss_cold / ff_cold (limit
-5 ps). The other blocks are not drawn; every figure above simulates this core's extraction.
+5 ps).
+
+![lna_gm layout](layout_lna_gm.png)
+
+The drawn Gm `lna_gm` (`layout/lna_gm.py`, plotted by `make layout-png`): 159.6 x 113.0 um. The NMOS (400/0.2
+um, 80 fingers) sits in a p-well inside deep n-well, tapped to VBN, the deep n-well on VDD through an n-well
+ring; the PMOS (600/0.15 um, 120 fingers) in its n-well on VBP; gates strapped from both ends; the 15 MIM
+units of the gate couplers above, their top plates (metal 4) on IN, their bottom plates on the gates; R_F
+and the gate resistors in poly with shorted dummies. From the drawn geometry (printed by the script): gate
+resistance 1.89 / 1.70 ohm (NMOS / PMOS, budget 2 ohm), source straps 0.071 / 0.048 ohm (0.2 ohm). Wiring
+capacitance inside the cell: IN 21 fF (budget 50 fF), OUT 192 fF (budget 100 fF, open: design notes 59).
+The drawn Gm costs 0.65 dB of the whole LNA's gain at tt against its schematic (design notes 59). Every
+figure above the model table simulates the extractions of both drawn leaves; the other blocks are
+schematics.
+
+Views for integration (README, Views): the subcircuits in `cells/`, the symbol `xschem/kulan_notch.sym`,
+and from `make layout` the GDS and LEF abstract of each drawn leaf.
 
 ## Model
 
@@ -231,7 +248,7 @@ at the corner: the switch core and the baseband network alone, the Gm on its bia
 waveforms at f_LO 0.9 GHz. The `model` bench runs these simulations, evaluates the model and, in the same
 run, simulates the whole LNA on transistors with the tone bench's deck (`benches/tone.sp`). The table comes
 from that bench in the CI run above (`python3 doc/model_table.py build/signoff/kulan_notch`).
-The transistor lines are the extracted lna_core with the other blocks as schematics; the model lines take
+The transistor lines are the extracted lna_core and lna_gm with the other blocks as schematics; the model lines take
 their parameters from the same netlists.
 
 | figure | unit | tt | ss_hot | ss_cold | ff_cold |

@@ -522,3 +522,32 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     sets for its own offset. A wider gap halves the sensitivity only at a rejection cost the slow corner
     does not have. The row stays open with the figures of note 57's design: -52.50 dBm at tt, and on the
     same draw -53.08 and -52.80 dBm at ss_hot and ff_cold (note 57).
+
+## The drawn Gm (`layout/lna_gm.py`; `signoff run signoff/lna_gm.toml`, Magic's C-only extraction)
+59. Drawing lna_gm (159.6 x 113.0 um: the NMOS in a p-well inside deep n-well tapped to VBN, the DNW on
+    VDD through an n-well ring; the PMOS in its n-well on VBP; 15 MIM units of 30 x 30 um; R_F and the gate
+    resistors in poly with shorted dummies on VSS). Failures on the way, each with its fix: duplicate
+    contacts where a resistor's guard ring lay on the substrate strip (the rings drawn open on that side);
+    psdm.1 between a resistor's implant and its ring's (psdm over the whole ring, groups 1.0 um apart);
+    met3 wider than 3 um needing 0.4 um of space (every such gap 0.4 um); licon.9 and psdm.5a on the PMOS
+    bars' first contact row (0.235 um from p+ diffusion); 44 via2 cuts 0.205 um long where a cut array's
+    corner fell off the 5 nm grid (the array's corner snapped, not each edge). Budgets from the geometry
+    (the kit's sheet and contact resistances, `tests/test_layout_gm.py` on known answers): gate 1.89 ohm
+    (NMOS) and 1.70 ohm (PMOS) against 2 ohm, source straps 0.071 and 0.048 ohm against 0.2 ohm. The
+    extracted Gm's gm within 2 % of the schematic's at every corner (gm_drawn: 107.1 / 97.8 / 119.2 / 120.6
+    mS at tt / ss_hot / ss_cold / ff_cold against 108.4 / 99.4 / 121.6 / 121.1, on the first cut).
+    In the whole LNA the extracted Gm first cost 0.77 dB of gain (tone bench at tt: 7.15 to 6.38 dB, S11
+    -18.4 to -14.8 dB, rejection 27.30 to 26.69 dB). Capacitors removed group by group from the extracted
+    netlist (scratch runs): all of them, 7.13 dB; the gates' capacitance to the rails and bodies (gn 139 fF
+    to VSS, gp 121 fF, most of it the MIM bottom plates' 103 and 116 fF to the substrate, which the kit's
+    MIM model does not hold) 0.37 dB; OUT to the gates (55 fF, times the Miller gain) 0.26 dB; moving the
+    plates' 260 fF onto IN instead (as if the MIMs were flipped) 6.41 dB, no better. Fix, as far as it
+    went: the drains taken up to a metal 4 sheet over each device, clear of the bottom gate bar, the gate
+    buses no taller than the bars, the body ring 0.6 um from the bars: OUT to the gates 40 fF, OUT 192 fF
+    in all (214), gain 6.50 dB at tt (0.65 dB under the schematic Gm), rejection 26.79 dB, S11 -15.28 dB.
+    Contacting the drains over half the finger cut OUT to 111 fF but a hand estimate of its drain
+    resistance, 2.2 ohm a device put into the extracted netlist, cost 0.16 dB, more than the capacitance
+    saved; not kept (a C-only extraction cannot show it). OUT's budget of 100 fF inside the cell stays
+    open (signoff/pending): about 107 fF of it is the fingers' drain-to-source sidewalls of li and metal 1.
+    One tone run at tt (f_LO 0.9 GHz, nominal), run side by side on an idle machine: 103.4 s of CPU with
+    the first cut's extracted Gm against 102.7 s with its schematic.
