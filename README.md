@@ -135,8 +135,8 @@ The VSW sweep, the passband sweep and the crossings are in design notes 37-39; t
 in `doc/datasheet.md` and design notes 47-48 and 54 (the first ran before the low-pass match of note 50).
 Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch (out of reach inside the
 power row after three recorded attempts, design notes 58; its samples at ss_hot and ff_cold were run once
-and are not in CI, for CPU), the passband's lower edge
-at ss_hot (-7.5 MHz against a budget of +/-8 MHz; no row covers it), a find in the kit's models, and the
+and are not in CI, for CPU), the drawn Gm's wiring capacitance on OUT (192 fF against a budget of
+100 fF; design notes 59), a find in the kit's models, and the
 high-rejection mode, which is not built: the model puts the planned knobs (the Gm's gain, LO overlap, a
 lower VSW) at most 3.8 dB above the default mode's rejection within the 4.2 dB gain drop, far from the
 45 dB aimed at, because C_S (5.5 pF, kept small for the passband) leaves almost no feed-forward to cancel

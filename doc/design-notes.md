@@ -551,3 +551,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     open (signoff/pending): about 107 fF of it is the fingers' drain-to-source sidewalls of li and metal 1.
     One tone run at tt (f_LO 0.9 GHz, nominal), run side by side on an idle machine: 103.4 s of CPU with
     the first cut's extracted Gm against 102.7 s with its schematic.
+    With the drawn Gm the datasheet's sweeps (`make datasheet-sweeps`, both leaves extracted) read gain
+    6.49 / 6.51 dB at +5 MHz and rejection 26.78 / 21.60 dB at -40 MHz at tt / ss_hot, S11 -8.76 / -8.63 dB
+    at f_LO 1.0 GHz (-9.96 / -10.00 with the schematic Gm; the match is not re-tuned), and the lower -3 dB
+    edge at ss_hot at -8.2 MHz (-7.5 before): inside the +/-8 MHz budget because the in-band gain fell, so
+    passband_edge leaves signoff/pending.
