@@ -280,9 +280,9 @@ or upkeep.
      - high
      - No bench run is added by the emission work: the fix is in lna_logen, and its rows are the tone
        bench's that ran before. The corners' samples stay out of CI (pending lo_emission_mismatch_corners,
-       about 24-60 min of CPU). The drawn Gm's tone run was timed before its key landed: 103.4 s of CPU
-       against 102.7 s with its schematic, side by side (design notes 59); its dummies are tied, its
-       fingers merged in the netlist the benches simulate.
+       about 24-60 min of CPU). The drawn Gm's tone run was timed before its key went in: 103.4 s of CPU
+       against 102.7 s with its schematic, side by side (design notes 59), dummies tied and fingers
+       merged. The key is out again after CI voided a tone sample (design notes 60, pending lna_gm_in_lna).
      - ``.ci/run`` (its printed CPU and wall; README Run time)
    * - R7-5
      - The drawn Gm's body pin VBN would short to VSS through the substrate.
@@ -290,7 +290,7 @@ or upkeep.
      - The drawn Gm's NMOS sits in a p-well inside deep n-well (the DNW on VDD through an n-well ring),
        tapped to VBN; the substrate tie is VSS. Magic's extraction keeps VBN a net of its own (the NMOS
        body on VBN, not VSS), and LVS matches the schematic's ports (design notes 59).
-     - ``signoff run signoff/lna_gm.toml`` (drc, lvs, pex, lef); the LNA's benches on the extracted Gm
+     - ``signoff run signoff/lna_gm.toml`` (drc, lvs, pex, lef, gm_drawn)
    * - R7-6
      - Both banks carry the f_LO pattern, and RFIN's hand-over waveform is large.
      - medium

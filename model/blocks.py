@@ -417,7 +417,7 @@ def gm_params(corner):
     v(GP)/v(IN) with OUT shorted. dv, i_out (current into the OUT pin of a copy whose gates are moved by
     dv, IN and OUT held at the operating point), i_dd (its supply current), gm1, gm2, gm3 (fit over
     |dv| <= 50 mV). f_noise (1 MHz-20 GHz, 10 a decade), noise_a2 (the short-circuit noise current at OUT,
-    A^2/Hz) split into noise_rf_a2 (XRF), noise_bias_a2 (XRN, XRP) and noise_d_a2 (the rest);
+    A^2/Hz) split into noise_rf_a2 (R_F), noise_bias_a2 (the gate-bias resistors) and noise_d_a2 (the rest);
     r_f_ohm = 4kT / noise_rf_a2 at 905 MHz.
     """
     vsw = bench_param("vswv")
@@ -441,7 +441,7 @@ def gm_params(corner):
     nfolder, nlog, temp = corner.simulate("gm_noise", "gm", ["gm_noise.raw"],
                                          params={"vswv": vsw, "rsense": GM_SENSE})
     out.update(noise_split(read_raw(nfolder / "gm_noise.raw", rows=sweep_rows(0, 4 + math.log10(2), 1 / 10)),
-                           temp, sense_ohm=GM_SENSE))
+                           temp, sense_ohm=GM_SENSE, roles=gm_resistor_roles(corner.netlist.read_text())))
     k = int(np.argmin(np.abs(out["f"] - 100e6)))
     if not math.isclose(out["f"][k], 100e6, rel_tol=0.01):
         raise BlockError("gm: no AC point within 1 % of 100 MHz")
@@ -490,10 +490,37 @@ def transfer_fit(dv, i, span):
 _GENERATOR = re.compile(r"[._](1overf|thermal|id|igs|igd|igb|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg|shot|flicker)$")
 
 
-def noise_split(rec, temp, sense_ohm):
+SCHEMATIC_ROLES = {"xrf": "rf", "xrn": "bias", "xrp": "bias"}
+
+
+def gm_resistor_roles(netlist):
+    """{instance: "rf" or "bias"} of lna_gm's poly resistors in a netlist text (its schematic or its
+    extraction, whose instances are numbered): R_F is the one between IN and OUT, a gate-bias resistor the
+    one on VGN or VGP; others (the drawn dummies, shorted) have no role. Both roles must be found."""
+    m = re.search(r"^\.subckt\s+lna_gm\s+(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise BlockError("netlist: no .subckt lna_gm")
+    roles = {}
+    for line in m.group(1).splitlines():
+        f = line.split()
+        if len(f) >= 5 and f[0][0] in "Xx" and any("res_" in w for w in f[3:5]):
+            nets = {n.upper() for n in f[1:3]}
+            if nets == {"IN", "OUT"}:
+                roles[f[0].lower()] = "rf"
+            elif nets & {"VGN", "VGP"}:
+                roles[f[0].lower()] = "bias"
+    for key in ("rf", "bias"):
+        if key not in roles.values():
+            raise BlockError(f"netlist: lna_gm has no {key} resistor")
+    return roles
+
+
+def noise_split(rec, temp, sense_ohm, roles=None):
     """Short-circuit output noise of the gm_noise record (V^2/Hz across the sense resistor), in A^2/Hz:
     total and per device group; the per-device totals must add up to the total within 1 %, and no
-    noiseless bench resistor may appear. r_f_ohm from XRF's part at 905 MHz."""
+    noiseless bench resistor may appear. roles: lna_gm's resistors by instance (gm_resistor_roles; the
+    schematic's names by default). r_f_ohm from R_F's part at 905 MHz."""
+    roles = SCHEMATIC_ROLES if roles is None else roles
     if "frequency" not in rec or "onoise_spectrum" not in rec:
         raise BlockError("gm_noise.raw: no frequency or onoise_spectrum")
     f = rec["frequency"]
@@ -512,7 +539,8 @@ def noise_split(rec, temp, sense_ohm):
         raise BlockError("gm_noise.raw: the devices' noise does not add up to the total")
     groups = {"rf": [], "bias": [], "d": []}
     for name in devices:
-        key = "rf" if ".xg.xrf." in name else "bias" if re.search(r"\.xg\.xr[np]\.", name) else "d"
+        inst = re.search(r"\.xg\.(x[^.]+)\.", name)
+        key = roles.get(inst.group(1), "d") if inst else "d"
         groups[key].append(name)
     for key in ("rf", "bias"):
         if not groups[key]:

@@ -252,3 +252,38 @@ def test_lo_record_missing_column(tmp_path):
     path = write_dat(tmp_path / "lo_gates.dat", rec)
     with pytest.raises(BlockError, match="'gr3' missing"):
         blocks.read_lo(path)
+
+
+EXTRACTED_GM = """.subckt lna_gm IN OUT VGN VGP VBN VBP VDD VSS
+X3 VSS VSS VSS sky130_fd_pr__res_high_po w=1 l=4.2
+X21 IN OUT VSS sky130_fd_pr__res_high_po w=4 l=4.2
+X27 gn VGN VSS sky130_fd_pr__res_high_po w=1 l=7.5
+X132 gp VGP VSS sky130_fd_pr__res_high_po w=1 l=7.5
+X26 IN gn sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+.ends
+"""
+
+
+def test_resistor_roles_of_an_extraction_and_of_the_schematic():
+    assert blocks.gm_resistor_roles(EXTRACTED_GM) == {"x21": "rf", "x27": "bias", "x132": "bias"}
+    schematic = (Path(__file__).resolve().parents[1] / "cells" / "lna_gm.spice").read_text()
+    assert blocks.gm_resistor_roles(schematic) == blocks.SCHEMATIC_ROLES
+
+
+@pytest.mark.parametrize("text, reason", [(EXTRACTED_GM.replace("X21 IN OUT", "X21 IN VSS"), "no rf"),
+                                          (EXTRACTED_GM.replace("gn VGN", "gn VSS").replace("gp VGP", "gp VSS"), "no bias"),
+                                          ("* no cell here\n", "no .subckt lna_gm")])
+def test_resistor_roles_fail(text, reason):
+    with pytest.raises(BlockError, match=reason):
+        blocks.gm_resistor_roles(text)
+
+
+def test_noise_split_on_extracted_names():
+    rec = blocks.read_raw(CASES / "gm_noise_raw.txt", rows=2)
+    renamed = {k.replace(".xg.xrf.", ".xg.x21.").replace(".xg.xrn.", ".xg.x27.").replace(".xg.xrp.", ".xg.x132."): v
+               for k, v in rec.items()}
+    out = blocks.noise_split(renamed, 27.0, sense_ohm=1e-3, roles=blocks.gm_resistor_roles(EXTRACTED_GM))
+    assert out["noise_rf_a2"] == pytest.approx([4e-23, 4e-23], rel=1e-9, abs=0)
+    assert out["noise_bias_a2"] == pytest.approx([5e-24, 5e-24], rel=1e-9, abs=0)
+    with pytest.raises(BlockError, match="no noise vector of the rf"):
+        blocks.noise_split(renamed, 27.0, sense_ohm=1e-3)       # the schematic's names find no R_F here

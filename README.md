@@ -6,8 +6,9 @@ input-side baseband capacitor C_SH1 has an in-package inductor in series, resona
 switches move that short to f_LO +/- 40 MHz, so the transmit leakage 40 MHz below the LO meets a notch at
 RFIN. The design follows "A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE Self-Interference at
 >= 40 MHz Offset" (Sections II-A to II-C). Every block is a hand-written transistor netlist in `cells/`; the
-switch core `lna_core` and the Gm `lna_gm` are also drawn (`layout/lna_core.py`, `layout/lna_gm.py`), and
-every bench that holds them simulates their extractions. A Python model (`model/`) takes its parameters from simulations of the blocks at each corner and
+switch core `lna_core` and the Gm `lna_gm` are also drawn (`layout/lna_core.py`, `layout/lna_gm.py`); every
+bench that holds lna_core simulates its extraction, and lna_gm is signed off alone on its own (its layout
+key in the LNA's configuration is open, design notes 60). A Python model (`model/`) takes its parameters from simulations of the blocks at each corner and
 gives the noise figure, the out-of-band IIP3 and the gain against the transistors. The datasheet is
 `doc/datasheet.md`.
 
@@ -135,8 +136,9 @@ The VSW sweep, the passband sweep and the crossings are in design notes 37-39; t
 in `doc/datasheet.md` and design notes 47-48 and 54 (the first ran before the low-pass match of note 50).
 Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch (out of reach inside the
 power row after three recorded attempts, design notes 58; its samples at ss_hot and ff_cold were run once
-and are not in CI, for CPU), the drawn Gm's wiring capacitance on OUT (192 fF against a budget of
-100 fF; design notes 59), a find in the kit's models, and the
+and are not in CI, for CPU), the passband's lower edge at ss_hot (-7.5 MHz against a budget of
++/-8 MHz; no row covers it), the drawn Gm's wiring capacitance on OUT (192 fF against a budget of 100 fF)
+and its layout key in the LNA's configuration (design notes 59 and 60), a find in the kit's models, and the
 high-rejection mode, which is not built: the model puts the planned knobs (the Gm's gain, LO overlap, a
 lower VSW) at most 3.8 dB above the default mode's rejection within the 4.2 dB gain drop, far from the
 45 dB aimed at, because C_S (5.5 pF, kept small for the passband) leaves almost no feed-forward to cancel
@@ -277,7 +279,7 @@ While designing:
   its extraction.
 - `make layout` draws the core and the Gm into `build/layout/lna_core.gds` and `lna_gm.gds`, each with its
   LEF abstract beside it (`.lef`), and prints the Gm's gate and strap resistances; `make layout-pex`
-  extracts both (capacitance only) and merges each device's fingers, for the whole-LNA benches; `make
+  extracts both (capacitance only) and merges each device's fingers (lna_core's for the whole-LNA benches); `make
   layout-png` redraws `doc/layout_lna_core.png` and `doc/layout_lna_gm.png`.
 - Outside CI, with their results in `doc/design-notes.md`: `make startup-lna` (the whole LNA from the
   supply ramp), `make vsw-sweep`, `make passband-sweep` and `make crossings`.

@@ -117,8 +117,8 @@ to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 
 
 All four come from one run of `make datasheet-sweeps` (23 whole-LNA runs of `signoff sim`, logs in
 `$(OUT)/datasheet/`) on this tree's cells, benches and extracted core, drawn by `make datasheet-plots`
-(`doc/plot_datasheet.py`). Every run held the extracted lna_core and lna_gm with the other blocks as
-schematics.
+(`doc/plot_datasheet.py`). Every run held the extracted lna_core with the other blocks (the Gm among
+them) as schematics.
 `doc/plots/README.md`, written by the generator, lists each plot's run and the figures below.
 
 ### Gain and rejection against the RF offset
@@ -134,25 +134,24 @@ rpkg=1e-3`, as the swc bench does. Rejection at an offset is the gain at +5 MHz 
 
 | figure | tt | ss_hot |
 |---|---|---|
-| switched-LC: gain at +5 MHz | 6.49 dB | 6.51 dB |
-| switched-LC: -3 dB edges | -9.7 / +11.2 MHz | -8.2 / +9.7 MHz |
-| switched-LC: rejection at -40 MHz | 26.78 dB | 21.60 dB |
-| switched-LC: rejection at +40 MHz | 24.57 dB | 23.64 dB |
-| switched-C copy: gain at +5 MHz | 6.50 dB | 6.52 dB |
-| switched-C copy: rejection at -40 MHz | 18.32 dB | 18.36 dB |
-| switched-LC less switched-C at -40 MHz | 8.46 dB | 3.24 dB |
+| switched-LC: gain at +5 MHz | 7.15 dB | 7.19 dB |
+| switched-LC: -3 dB edges | -8.9 / +11.2 MHz | -7.5 / +9.6 MHz |
+| switched-LC: rejection at -40 MHz | 27.31 dB | 21.94 dB |
+| switched-LC: rejection at +40 MHz | 25.00 dB | 23.88 dB |
+| switched-C copy: gain at +5 MHz | 7.15 dB | 7.18 dB |
+| switched-C copy: rejection at -40 MHz | 18.97 dB | 18.97 dB |
+| switched-LC less switched-C at -40 MHz | 8.34 dB | 2.97 dB |
 
-- The passband is nearly the same in both (edges within 0.4 MHz). The notch adds 8.5 dB of rejection at
-  -40 MHz at tt. At ss_hot it is shallower and flat (21.6 dB at -35 and at -40 MHz) and adds 3.2 dB;
-  review finding DR1 names the causes, the switch resistance at 85 C and 1.71 V and the cap-high corner,
-  which puts the resonance at 39.7 MHz.
-- The lower -3 dB edge at ss_hot is -8.2 MHz, inside the input node's budget of at least +/-8 MHz; it is
-  read on the 5 MHz grid (5.98 dB at -5 MHz, 2.08 dB at -10 MHz, against 6.51 dB at +5 MHz). Before the
-  Gm was drawn it read -7.5 MHz (7.19 dB at +5 MHz): the drawn Gm's lower gain, not a wider passband,
-  brings it inside (design notes 59). The gain rows sit at +5 MHz.
-- Past the notch the gain comes back up: at -50 to -60 MHz the switched-LC rejection is 11.6-14.3 dB at tt,
-  below the copy's 21.4-23.6 dB. The protection is a notch around f_LO +/- 40 MHz, not a wider stop band.
-- The tt rejection at -40 MHz (26.78 dB, -50 dBm tones) agrees with the tone bench's 26.79 dB (-40 dBm).
+- The passband is nearly the same in both (edges within 0.3 MHz). The notch adds 8.3 dB of rejection at
+  -40 MHz at tt. At ss_hot it is shallower and flat (22.1 dB at -35 MHz, 21.9 dB at -40 MHz) and adds
+  3.0 dB; review finding DR1 names the causes, the switch resistance at 85 C and 1.71 V and the cap-high
+  corner, which puts the resonance at 39.7 MHz.
+- The lower -3 dB edge at ss_hot is -7.5 MHz, short of the input node's budget of at least +/-8 MHz
+  (-8.9 MHz on the shunt-L, series-C match); it is read on the 5 MHz grid (6.22 dB at -5 MHz, 2.14 dB at
+  -10 MHz). The gain rows sit at +5 MHz. Open in `signoff/pending` (passband_edge).
+- Past the notch the gain comes back up: at -50 to -60 MHz the switched-LC rejection is 12.0-14.7 dB at tt,
+  below the copy's 22.0-24.2 dB. The protection is a notch around f_LO +/- 40 MHz, not a wider stop band.
+- The tt rejection at -40 MHz (27.31 dB, -50 dBm tones) agrees with the tone bench's 27.30 dB (-40 dBm).
 
 ### Gain and rejection against f_LO
 
@@ -163,15 +162,15 @@ f_LO - 40 MHz, tt and ss_hot.
 
 | f_LO | gain at +5 MHz, tt / ss_hot | rejection at -40 MHz, tt / ss_hot | S11, tt / ss_hot |
 |---|---|---|---|
-| 0.70 GHz | 7.25 / 7.02 dB | 26.88 / 21.77 dB | -11.88 / -9.53 dB |
-| 0.85 GHz | 6.80 / 6.74 dB | 26.75 / 21.68 dB | -18.65 / -14.54 dB |
-| 1.00 GHz | 5.56 / 5.72 dB | 26.69 / 21.45 dB | -8.76 / -8.63 dB |
+| 0.70 GHz | 7.73 / 7.52 dB | 27.27 / 22.00 dB | -11.91 / -9.54 dB |
+| 0.85 GHz | 7.40 / 7.36 dB | 27.22 / 21.97 dB | -22.62 / -16.02 dB |
+| 1.00 GHz | 6.35 / 6.51 dB | 27.34 / 21.89 dB | -9.96 / -10.00 dB |
 
-- Gain falls about 1.3-1.7 dB from 0.7 to 1.0 GHz. Rejection is flat over the band (26.7-26.9 dB at tt,
-  21.5-21.8 dB at ss_hot).
-- The low-pass pi match centres on 0.85 GHz. With the drawn Gm's wiring capacitance (design notes 59)
-  S11 is -8.6 dB at 1.0 GHz at both corners, against -10.0 dB with its schematic: 0.6 dB inside -8 dB
-  there; the match was sized for the schematic and is not re-tuned.
+- Gain falls about 1.0-1.4 dB from 0.7 to 1.0 GHz. Rejection is flat over the band (27.2-27.3 dB at tt,
+  21.9-22.0 dB at ss_hot).
+- The low-pass pi match centres on 0.85 GHz; S11 is -9.5 dB or better over the band at both corners,
+  so the upper band edge of the shunt-L, series-C match (-7.29 dB at 1.0 GHz, ss_hot) is mended. With the
+  drawn Gm's extraction in place of its schematic S11 would read -8.6 dB at 1.0 GHz (design notes 59).
 
 ### LO emission at RFIN
 
@@ -184,9 +183,9 @@ between the IP and the antenna: -57 dBm below 1 GHz and -47 dBm above.
 
 | f_LO | at f_LO, tt / ss_hot | worst other harmonic, tt / ss_hot |
 |---|---|---|
-| 0.70 GHz | -88.73 / -92.94 dBm | -56.42 / -53.00 dBm |
-| 0.85 GHz | -90.21 / -89.19 dBm | -57.33 / -54.62 dBm |
-| 1.00 GHz | -89.36 / -73.01 dBm | -58.97 / -54.73 dBm |
+| 0.70 GHz | -88.12 / -93.15 dBm | -55.54 / -52.13 dBm |
+| 0.85 GHz | -89.20 / -89.08 dBm | -56.08 / -54.45 dBm |
+| 1.00 GHz | -88.24 / -72.36 dBm | -58.14 / -54.61 dBm |
 
 - Each hand-over from one path to the next draws about 40 fC from RFIN. The four hand-overs are alike,
   so the current sits at 4 f_LO and its multiples; the even-against-odd difference of the CLK and CLKB
@@ -202,7 +201,7 @@ between the IP and the antenna: -57 dBm below 1 GHz and -47 dBm above.
 
 ## Power split
 
-The band bench at f_LO 1.0 GHz, tt, from `make datasheet-sweeps` (extracted lna_core and lna_gm). `measure.band`
+The band bench at f_LO 1.0 GHz, tt, from `make datasheet-sweeps` (extracted lna_core). `measure.band`
 splits the deck's power_mw by pin from the deck's own measures (mean current of each board supply over
 100-300 ns, times the board voltage):
 
@@ -236,9 +235,9 @@ units of the gate couplers above, their top plates (metal 4) on IN, their bottom
 and the gate resistors in poly with shorted dummies. From the drawn geometry (printed by the script): gate
 resistance 1.89 / 1.70 ohm (NMOS / PMOS, budget 2 ohm), source straps 0.071 / 0.048 ohm (0.2 ohm). Wiring
 capacitance inside the cell: IN 21 fF (budget 50 fF), OUT 192 fF (budget 100 fF, open: design notes 59).
-The drawn Gm costs 0.65 dB of the whole LNA's gain at tt against its schematic (design notes 59). Every
-figure above the model table simulates the extractions of both drawn leaves; the other blocks are
-schematics.
+In the whole LNA the drawn Gm cost 0.65 dB of gain at tt against its schematic (scratch runs, design notes
+59), and its layout key is not in the LNA's configuration yet (design notes 60): every figure above
+simulates the extracted lna_core with the other blocks, the Gm among them, as schematics.
 
 Views for integration (README, Views): the subcircuits in `cells/`, the symbol `xschem/kulan_notch.sym`,
 and from `make layout` the GDS and LEF abstract of each drawn leaf.
@@ -250,7 +249,7 @@ at the corner: the switch core and the baseband network alone, the Gm on its bia
 waveforms at f_LO 0.9 GHz. The `model` bench runs these simulations, evaluates the model and, in the same
 run, simulates the whole LNA on transistors with the tone bench's deck (`benches/tone.sp`). The table comes
 from that bench in the CI run above (`python3 doc/model_table.py build/signoff/kulan_notch`).
-The transistor lines are the extracted lna_core and lna_gm with the other blocks as schematics; the model lines take
+The transistor lines are the extracted lna_core with the other blocks as schematics; the model lines take
 their parameters from the same netlists.
 
 | figure | unit | tt | ss_hot | ss_cold | ff_cold |

@@ -554,5 +554,20 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     With the drawn Gm the datasheet's sweeps (`make datasheet-sweeps`, both leaves extracted) read gain
     6.49 / 6.51 dB at +5 MHz and rejection 26.78 / 21.60 dB at -40 MHz at tt / ss_hot, S11 -8.76 / -8.63 dB
     at f_LO 1.0 GHz (-9.96 / -10.00 with the schematic Gm; the match is not re-tuned), and the lower -3 dB
-    edge at ss_hot at -8.2 MHz (-7.5 before): inside the +/-8 MHz budget because the in-band gain fell, so
-    passband_edge leaves signoff/pending.
+    edge at ss_hot at -8.2 MHz (-7.5 before), inside the +/-8 MHz budget only because the in-band gain fell.
+60. The CI run of b441263 (lna_gm's layout key in signoff/kulan_notch.toml) ended SIGNOFF FAIL twice over.
+    (a) The model bench stopped: model/blocks.py found R_F's and the gate resistors' noise by their
+    schematic names (xrf, xrn, xrp), which the extraction numbers (x21, x27, x132). Fix: the roles come from
+    the netlist itself, R_F being the resistor between IN and OUT and a bias resistor the one on VGN or VGP
+    (`gm_resistor_roles`, tested on an extraction and on the schematic); with it the model bench at tt
+    reads NF 4.94 dB and model_agreement 0.036 dB on the drawn Gm. (b) Tone sample 7 at tt was voided:
+    its output DC is 15.3 mV off VSW (the new draw: the extraction's 15 MIM units and 8 resistors take their
+    own random numbers), and the bench starts RFIN, RFOUT and the baseband nodes at VSW, so RFIN and the
+    input bank's capacitance were still charging through R_F in the window: RFOUT rose 13.2 to 17.2 mV over
+    100-275 ns, drift 5.68 mV against DR6's 5 mV. The same sample with 100 ns more settling (400 ns run)
+    reads 4.91 mV, too close to the bound to stand, and costs a third more CPU on every tone run. Not fixed
+    here: the layout key is taken out of kulan_notch.toml again, so the LNA's rows run on the schematic Gm
+    as before, while lna_gm stays drawn and signed off alone; the key waits in signoff/pending
+    (lna_gm_in_lna) for a start that settles a sample's own offset, and for the 0.65 dB of gain that the
+    drawn Gm's wiring takes. The datasheet's curves are from the schematic Gm again (a new `make
+    datasheet-sweeps`), so passband_edge (-7.5 MHz at ss_hot) stays open.
