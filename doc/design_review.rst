@@ -73,10 +73,10 @@ or upkeep.
      - CI time.
      - medium
      - The LO benches run the generator, core and baseband network alone; faults aim at short benches (the
-       model's fault at one corner, row nf_tt); the two configurations run side by side.
-     - CI wall and CPU time in the README: 653 s and 68.8 min of CPU on 8 cores for d47225c, 1505 s and
-       169.7 min for the same runs of c3c6ea4 after the cuts of R6-4 (design notes 52; 2936 s and 365 min
-       before)
+       model's fault at one corner, row nf_tt); the three configurations run side by side.
+     - CI wall and CPU time in the README: 778 s and 83.9 min of CPU on 8 cores for 16e2021 (119 bench
+       runs); 653 s and 68.8 min for d47225c, 1505 s and 169.7 min for the same runs of c3c6ea4 after the
+       cuts of R6-4 (design notes 52; 2936 s and 365 min before)
    * - DR11
      - A one-port model drops the coupling that sets the in-band gain.
      - medium

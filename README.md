@@ -4,13 +4,13 @@ kulan-notch is a receive low-noise amplifier IP for FDD-LTE low bands (0.7-1.0 G
 devices and MIM capacitors. It is a gain-boosted 4-path N-path LNA with a complementary inverter Gm. Each
 input-side baseband capacitor C_SH1 has an in-package inductor in series, resonant at 40 MHz; the input
 switches move that short to f_LO +/- 40 MHz, so the transmit leakage 40 MHz below the LO meets a notch at
-RFIN. The design follows "A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE Self-Interference at
->= 40 MHz Offset" (Sections II-A to II-C). Every block is a hand-written transistor netlist in `cells/`; the
+RFIN. The design follows "A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE Self-Interference at >=
+40 MHz Offset" (Sections II-A to II-C). Every block is a hand-written transistor netlist in `cells/`; the
 switch core `lna_core` and the Gm `lna_gm` are also drawn (`layout/lna_core.py`, `layout/lna_gm.py`); every
 bench that holds lna_core simulates its extraction, and lna_gm is signed off alone on its own (its layout
-key in the LNA's configuration is open, design notes 60). A Python model (`model/`) takes its parameters from simulations of the blocks at each corner and
-gives the noise figure, the out-of-band IIP3 and the gain against the transistors. The datasheet is
-`doc/datasheet.md`.
+key in the LNA's configuration is open, design notes 60). A Python model (`model/`) takes its parameters
+from simulations of the blocks at each corner and gives the noise figure, the out-of-band IIP3 and the gain
+against the transistors. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -64,66 +64,72 @@ measure over 100-300 ns.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit d47225c,
-which holds this commit's cells, layout, benches, model and configurations (the commit after it changes
-only the documents); the run of c3c6ea4 before it, on the same cells, gave the same table to the last digit. It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`
-and on `signoff/lna_core.toml` side by side. It ended **SIGNOFF PASS** for lna_core and **SIGNOFF OPEN**
-for kulan_notch: every row of the specification is met at every corner, and one project row is open,
-lo_emission_flo_mismatch (the LO's power at f_LO into the source over the 8 mismatch samples, -54.27 dBm
-in the worst against -57 dBm), listed in `signoff/pending` after three attempts (design notes 51). The table was generated from that run's `build/signoff/kulan_notch/spec/values.csv` by
-`python3 doc/results_table.py build/signoff/kulan_notch`. The column lna_core says which view of the
-switch core the row's bench simulated, read from the netlists that signoff wrote for that run: `extracted`
-is Magic's capacitance-only extraction of the drawn core (fingers merged, `make layout-pex`) with every
-other block as its transistor schematic; `none` marks the benches that hold no lna_core (lna_gm and
-lna_dcloop alone, schematics). The model's rows (nf, oob_iip3, model_agreement, nf_tt) come from the
-`model` bench, whose block simulations and tone transient hold the same netlists. Where a row has an `at`
-sweep, the values are at f_LO = 0.7 / 1.0 GHz; mismatch runs use the kit's fixed seeds; the project's own
-rows (gm_budget to nf_tt) keep design-review findings as rows, and nf_tt is the row of the model's planted
-fault.
+Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 16e2021,
+which holds this commit's cells, layouts, benches, model and configurations (the commit after it changes
+only the documents). It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`,
+`signoff/lna_core.toml` and `signoff/lna_gm.toml` side by side. It ended **SIGNOFF PASS** for lna_core and
+lna_gm and **SIGNOFF OPEN** for kulan_notch: every row of the specification is met at every corner, and one
+project row is open, lo_emission_flo_mismatch (the LO's power at f_LO into the source over the 8 mismatch
+samples at tt, -52.50 dBm in the worst against -57 dBm), which is in `signoff/pending`, out of reach inside
+the power row after three recorded attempts (design notes 57 and 58). The table was generated from that
+run's `build/signoff/kulan_notch/spec/values.csv` by `python3 doc/results_table.py
+build/signoff/kulan_notch`. The column "lna_core / lna_gm" says which view of each drawn leaf the row's
+bench simulated, read from the netlists that signoff wrote for that run: `extracted` is Magic's capacitance-
+only extraction of the drawn cell (fingers merged, `make layout-pex`), `schematic` its transistor netlist,
+`none` a bench without it; every other block is its transistor schematic. The LNA's benches hold the
+extracted core and the Gm's schematic: the Gm's layout key is open (design notes 60). The model's rows (nf,
+oob_iip3, model_agreement, nf_tt) come from the `model` bench, whose block simulations and tone transient
+hold the same netlists. Where a row has an `at` sweep, the values are at f_LO = 0.7 / 1.0 GHz; mismatch runs
+use the kit's fixed seeds; the project's own rows (gm_budget to nf_tt) keep design-review findings as rows,
+and nf_tt is the row of the model's planted fault.
 
-| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core / lna_gm | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_gain | tone.gain_db | >= 5 dB | 7.154 |  |  |  |  | extracted | met |
-| function_rejection | tone.rej_db | >= 20 dB | 27.3 |  |  |  |  | extracted | met |
-| gain_0p9 | tone.gain_db | >= 5 dB | 7.154 | 7.184 | 8.36 | 6.995 |  | extracted | met |
-| gain_band | band.gain_db | >= 5 dB | 7.73 / 6.35 | 7.516 / 6.503 | 8.845 / 7.591 | 7.741 / 6.148 |  | extracted | met |
-| rejection | tone.rej_db | >= 20 dB | 27.3 | 22.02 | 24.31 | 26.08 |  | extracted | met |
-| lc_advantage | swc.advantage_db | >= 3 dB | 8.308 |  |  |  |  | extracted | met |
-| blocker | block.gain_drop_db | <= 1 dB | 0.05709 | 0.1194 | 0.0613 | 0.06137 |  | extracted | met |
-| s11 | tone.s11_db | <= -8 dB | -18.38 | -16.11 | -16.39 | -16.25 |  | extracted | met |
-| nf | model.nf_db | <= 8 dB | 4.656 | 4.531 | 4.092 | 4.46 |  | extracted | met |
-| power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.01 | 27.89 | 28.71 | 28.44 |  | extracted | met |
-| model_agreement | model.gain_error_db | <= 1 dB | 0.05423 | 0.03448 | 0.07592 | 0.1473 |  | extracted | met |
-| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08366..0.5102 (30 samples) | extracted | met |
-| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.3717..2.052 (30 samples) | extracted | met |
-| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 27.14..27.56 (8 samples) | extracted | met |
-| loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none | met |
-| bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none | met |
-| lo_start | lo.start_ns | <= 20 ns | 11.14 | 12.7 | 12.69 | 7.816 |  | extracted | met |
-| gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none | met |
-| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.496 | 1.368 | -1.167 | 6.035 |  | extracted | met |
-| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -5.206..9.421 (8 samples) | extracted | met |
-| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -65.66 | -71.68 | -66.3 | -62.76 |  | extracted | met |
-| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -56.09 | -54.63 | -56.02 | -60.79 |  | extracted | met |
-| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -68.04..-54.27 (8 samples) | extracted | missed at tt mismatch |
-| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -57.41..-51.31 (8 samples) | extracted | met |
-| clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
-| clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
-| clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
-| clock_stop_current_low | lo_stop.stop_lo_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
-| clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.289 |  |  |  | extracted | met |
-| lo_duty_spread_sys | lo.duty_spread_pct | <= 0.5 % | 0.2664 | 0.3669 | 0.4232 | 0.2187 |  | extracted | met |
-| lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3463 | 0.4604 | 0.388 | 0.6543 |  | extracted | met |
-| lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.0786..0.8592 (30 samples) | extracted | met |
-| lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.3921..1.898 (30 samples) | extracted | met |
-| nf_tt | model.nf_db | <= 8 dB | 4.656 |  |  |  |  | extracted | met |
+| function_gain | tone.gain_db | >= 5 dB | 7.153 |  |  |  |  | extracted / schematic | met |
+| function_rejection | tone.rej_db | >= 20 dB | 27.3 |  |  |  |  | extracted / schematic | met |
+| gain_0p9 | tone.gain_db | >= 5 dB | 7.153 | 7.185 | 8.359 | 6.993 |  | extracted / schematic | met |
+| gain_band | band.gain_db | >= 5 dB | 7.728 / 6.347 | 7.515 / 6.516 | 8.841 / 7.588 | 7.741 / 6.14 |  | extracted / schematic | met |
+| rejection | tone.rej_db | >= 20 dB | 27.3 | 22.01 | 24.32 | 26.08 |  | extracted / schematic | met |
+| lc_advantage | swc.advantage_db | >= 3 dB | 8.317 |  |  |  |  | extracted / schematic | met |
+| blocker | block.gain_drop_db | <= 1 dB | 0.05713 | 0.1194 | 0.06256 | 0.06255 |  | extracted / schematic | met |
+| s11 | tone.s11_db | <= -8 dB | -18.37 | -16.11 | -16.4 | -16.24 |  | extracted / schematic | met |
+| nf | model.nf_db | <= 8 dB | 4.657 | 4.53 | 4.094 | 4.46 |  | extracted / schematic | met |
+| power | band.power_mw | <= 60 mW | 57.08 |  |  |  |  | extracted / schematic | met |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.01 | 27.89 | 28.72 | 28.44 |  | extracted / schematic | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.05371 | 0.03451 | 0.07521 | 0.1483 |  | extracted / schematic | met |
+| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.09987..0.5065 (30 samples) | extracted / none | met |
+| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.5713..1.886 (30 samples) | extracted / none | met |
+| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 27.18..27.48 (8 samples) | extracted / schematic | met |
+| loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none / schematic | met |
+| bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none / schematic | met |
+| lo_start | lo.start_ns | <= 20 ns | 11.14 | 13.94 | 12.68 | 7.815 |  | extracted / none | met |
+| gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none / schematic | met |
+| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.503 | 1.37 | -1.163 | 6.036 |  | extracted / schematic | met |
+| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -5.225..9.426 (8 samples) | extracted / schematic | met |
+| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -86.2 | -84.06 | -85.7 | -85.09 |  | extracted / schematic | met |
+| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -56.9 | -54.61 | -56.76 | -61.47 |  | extracted / schematic | met |
+| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -70.61..-52.5 (8 samples) | extracted / schematic | missed at tt mismatch |
+| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -58.64..-53.31 (8 samples) | extracted / schematic | met |
+| clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted / none | met |
+| clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted / none | met |
+| clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted / none | met |
+| clock_stop_current_low | lo_stop.stop_lo_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted / none | met |
+| clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.283 |  |  |  | extracted / none | met |
+| lo_duty_spread_sys | lo.duty_spread_pct | <= 0.5 % | 0.2338 | 0.3473 | 0.4093 | 0.1869 |  | extracted / none | met |
+| lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3867 | 0.6082 | 0.4932 | 0.6965 |  | extracted / none | met |
+| lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.08324..0.9163 (30 samples) | extracted / none | met |
+| lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.6878..2.158 (30 samples) | extracted / none | met |
+| nf_tt | model.nf_db | <= 8 dB | 4.657 |  |  |  |  | extracted / schematic | met |
 
 The drawn core (`signoff/lna_core.toml`, SIGNOFF PASS): 117.4 x 70.0 um, DRC clean in KLayout's and Magic's
-decks, LVS matched, core_skew 0.110 / 0.131 / 0.179 / 0.075 ps at tt / ss_hot / ss_cold / ff_cold (limit
-5 ps). Every planted fault is caught: core_buffer_wrong_lo and layout_gate_strap by LVS (lna_core.toml),
-logic_retime_wrong_phase by lo_skew_sys, and gm_rf_tenth (R_F drawn 40 um wide, a tenth of its value) by
-the model's NF row nf_tt (kulan_notch.toml).
+decks, LVS matched, its LEF abstract held against the layout by the lef check, core_skew 0.110 / 0.131 /
+0.179 / 0.075 ps at tt / ss_hot / ss_cold / ff_cold (limit 5 ps). The drawn Gm (`signoff/lna_gm.toml`,
+SIGNOFF PASS): 159.6 x 113.0 um, DRC clean in both decks, LVS matched, lef check passed; gm_drawn on its
+extraction 107.3 / 97.8 / 119.4 / 120.9 mS at tt / ss_hot / ss_cold / ff_cold (limit 90 mS), against the
+schematic Gm's 108.4 / 99.4 / 121.6 / 121.0 mS in the same run (row gm_budget): -1.1 / -1.5 / -1.8 / -0.1 %.
+Every planted fault is caught: core_buffer_wrong_lo and layout_gate_strap by LVS (lna_core.toml),
+layout_rf_half (R_F drawn at half its length) by LVS (lna_gm.toml), logic_retime_wrong_phase by lo_skew_sys,
+and gm_rf_tenth (R_F drawn 40 um wide, a tenth of its value) by the model's NF row nf_tt (kulan_notch.toml).
 
 ![lna_core layout](doc/layout_lna_core.png)
 
@@ -157,42 +163,48 @@ input-bank edge (design notes 58).
 
 ### Run time
 
-This `.ci/run` took 653 s (10.9 min) of wall time and 68.8 min of CPU (68.0 min user and 0.8 min system
-for its children, as `times` printed) on this 8-core machine, within CI's 30 min and 180 min; the unit
-tests ran for 80 s beside the sign-off runs. The run of c3c6ea4, with the same 115 bench runs, took
-1505 s and 169.7 min: the time of one run moves by a factor of about 2.5 between runs on machines of this
-kind, so the budget is held against the slower figure. The run before the cuts (commit 64eda29) took
-2936 s and 365 min. The table below was generated from this run's folders by `python3
-doc/run_time_table.py build/signoff/kulan_notch build/signoff/lna_core`: each bench run's time from its
-start to its last file. A run is one ngspice thread (the model bench runs two), but eight ran at once on
-eight cores, so these times add up to more than the CPU total; signoff's own DRC, LVS and extraction are
-not in it. `make hr-study` runs outside CI and adds nothing here.
+This `.ci/run` took 778 s (13.0 min) of wall time and 83.9 min of CPU (83.0 min user and 0.8 min system for
+its children, as `times` printed) on this 8-core machine, within CI's 30 min and 180 min; the unit tests ran
+for 94 s beside the sign-off runs. Earlier runs of this kind took 653-1505 s and 68.8-169.7 min for 115
+bench runs: the time of one run moves by a factor of about 2.5 between runs on machines of this kind. At 2.5
+times this run's CPU the total would be about 210 min, over the 180 min: an estimate from one slow run, not
+a measurement, and a risk this run does not show. This run adds lna_gm's configuration (four gm runs, its
+DRC, LVS and extraction) and the work of design notes 57 adds no bench run; the drawn Gm's tone run, timed
+before its key went into the LNA's configuration, took 103.4 s of CPU against 102.7 s on its schematic
+(design notes 59; the key is open, design notes 60). The table below was generated from this run's folders
+by `python3 doc/run_time_table.py build/signoff/kulan_notch build/signoff/lna_core build/signoff/lna_gm`:
+each bench run's time from its start to its last file. A run is one ngspice thread (the model bench runs
+two), but eight ran at once on eight cores, so these times add up to more than the CPU total; signoff's own
+DRC, LVS and extraction are not in it. `make hr-study` and `make datasheet-sweeps` run outside CI and add
+nothing here.
 
 | configuration | bench | runs | minutes a run (mean) | minutes in all |
 |---|---|---|---|---|
-| kulan_notch | tone | 12 | 1.52 | 18.3 |
-| kulan_notch | band | 8 | 1.70 | 13.6 |
-| kulan_notch | block | 4 | 2.84 | 11.4 |
-| kulan_notch | lo | 34 | 0.21 | 7.2 |
-| kulan_notch | model | 4 | 1.48 | 5.9 |
-| lna_core | core | 4 | 1.40 | 5.6 |
-| kulan_notch | lo_mm | 30 | 0.12 | 3.6 |
-| kulan_notch | swc | 1 | 2.82 | 2.8 |
-| kulan_notch | lo_stop | 1 | 2.18 | 2.2 |
-| kulan_notch, fault logic_retime_wrong_phase | lo | 4 | 0.42 | 1.7 |
-| kulan_notch, fault gm_rf_tenth | model | 1 | 1.26 | 1.3 |
+| kulan_notch | tone | 12 | 1.97 | 23.6 |
+| kulan_notch | band | 8 | 2.17 | 17.4 |
+| kulan_notch | block | 4 | 3.22 | 12.9 |
+| kulan_notch | lo | 34 | 0.24 | 8.3 |
+| lna_core | core | 4 | 1.89 | 7.5 |
+| kulan_notch | model | 4 | 1.72 | 6.9 |
+| kulan_notch | lo_mm | 30 | 0.15 | 4.5 |
+| kulan_notch | swc | 1 | 3.34 | 3.3 |
+| kulan_notch | lo_stop | 1 | 2.36 | 2.4 |
+| kulan_notch, fault logic_retime_wrong_phase | lo | 4 | 0.48 | 1.9 |
+| kulan_notch, fault gm_rf_tenth | model | 1 | 1.51 | 1.5 |
+| lna_gm | gm | 4 | 0.02 | 0.1 |
 | kulan_notch | startup | 4 | 0.01 | 0.0 |
 | kulan_notch | loop | 4 | 0.01 | 0.0 |
 | kulan_notch | gm | 4 | 0.00 | 0.0 |
-| all | | 115 | | 73.5 |
+| all | | 119 | | 90.4 |
 
 Where the CPU went before, and the cuts, each held against the deck it replaced (design notes 52): the
 whole-LNA decks start the LO in order from design values with the tones, run 300 ns instead of 400 ns and
 take reltol 3e-3 and trtol 20 (tone at tt: 283 to 135 s of CPU alone, gain and rejection within 0.01 dB);
-the lo bench runs its start cases 28 ns at a 10 ps step, its settled case at 5 ps, and a mismatch sample
-its settled case alone (165 to 44 s at tt, alone on the machine); lo_mm and core take 5 ps steps. No row,
-corner, sample count, fault or extracted view went. On a 2-core machine the same run needs about 85-90 min
-of wall time at the slower run's CPU total, inside CI's 120 min; that is an estimate, not a measurement.
+the lo bench runs its start cases 28 ns at a 10 ps step, its settled case at 5 ps, and a mismatch sample its
+settled case alone (165 to 44 s at tt, alone on the machine); lo_mm and core take 5 ps steps. No row,
+corner, sample count, fault or extracted view went. On a 2-core machine the same run needs about 45 min of
+wall time at this run's CPU total, and about 105 min at 2.5 times it, inside CI's 120 min; those are
+estimates, not measurements.
 
 ## Model
 

@@ -60,51 +60,51 @@ behind 1 ohm, CLK2X with 50 ps edges behind 100 ohm. Corners of the locked limit
 ## Results by corner
 
 From the CI run that the README's Results section describes (`.ci/run` on a clean clone: `signoff run` on
-`signoff/kulan_notch.toml` and `signoff/lna_core.toml`: SIGNOFF PASS for lna_core, SIGNOFF OPEN for
-kulan_notch with one open project row, lo_emission_flo_mismatch), as the README's table
+`signoff/kulan_notch.toml`, `signoff/lna_core.toml` and `signoff/lna_gm.toml`: SIGNOFF PASS for lna_core and
+lna_gm, SIGNOFF OPEN for kulan_notch with one open project row, lo_emission_flo_mismatch), as the README's table
 gives them. Every whole-LNA row ran Magic's capacitance-only extraction of the drawn lna_core with every
-other block as its transistor schematic; the lna_core column says so. The rows nf, oob_iip3 and
-model_agreement come from the model bench (see Model below). Gain is from the available source voltage
-to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 1.0 GHz; otherwise f_LO is
-0.9 GHz. Mismatch runs use the kit's fixed seeds.
+other block, the Gm among them, as its transistor schematic; the column "lna_core / lna_gm" says so. The
+rows nf, oob_iip3 and model_agreement come from the model bench (see Model below). Gain is from the
+available source voltage to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 1.0
+GHz; otherwise f_LO is 0.9 GHz. Mismatch runs use the kit's fixed seeds.
 
-| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core | status |
+| row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core / lna_gm | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_gain | tone.gain_db | >= 5 dB | 7.154 |  |  |  |  | extracted | met |
-| function_rejection | tone.rej_db | >= 20 dB | 27.3 |  |  |  |  | extracted | met |
-| gain_0p9 | tone.gain_db | >= 5 dB | 7.154 | 7.184 | 8.36 | 6.995 |  | extracted | met |
-| gain_band | band.gain_db | >= 5 dB | 7.73 / 6.35 | 7.516 / 6.503 | 8.845 / 7.591 | 7.741 / 6.148 |  | extracted | met |
-| rejection | tone.rej_db | >= 20 dB | 27.3 | 22.02 | 24.31 | 26.08 |  | extracted | met |
-| lc_advantage | swc.advantage_db | >= 3 dB | 8.308 |  |  |  |  | extracted | met |
-| blocker | block.gain_drop_db | <= 1 dB | 0.05709 | 0.1194 | 0.0613 | 0.06137 |  | extracted | met |
-| s11 | tone.s11_db | <= -8 dB | -18.38 | -16.11 | -16.39 | -16.25 |  | extracted | met |
-| nf | model.nf_db | <= 8 dB | 4.656 | 4.531 | 4.092 | 4.46 |  | extracted | met |
-| power | band.power_mw | <= 60 mW | 56.71 |  |  |  |  | extracted | met |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.01 | 27.89 | 28.71 | 28.44 |  | extracted | met |
-| model_agreement | model.gain_error_db | <= 1 dB | 0.05423 | 0.03448 | 0.07592 | 0.1473 |  | extracted | met |
-| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.08366..0.5102 (30 samples) | extracted | met |
-| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.3717..2.052 (30 samples) | extracted | met |
-| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 27.14..27.56 (8 samples) | extracted | met |
-| loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none | met |
-| bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none | met |
-| lo_start | lo.start_ns | <= 20 ns | 11.14 | 12.7 | 12.69 | 7.816 |  | extracted | met |
-| gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none | met |
-| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.496 | 1.368 | -1.167 | 6.035 |  | extracted | met |
-| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -5.206..9.421 (8 samples) | extracted | met |
-| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -65.66 | -71.68 | -66.3 | -62.76 |  | extracted | met |
-| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -56.09 | -54.63 | -56.02 | -60.79 |  | extracted | met |
-| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -68.04..-54.27 (8 samples) | extracted | missed at tt mismatch |
-| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -57.41..-51.31 (8 samples) | extracted | met |
-| clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
-| clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted | met |
-| clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
-| clock_stop_current_low | lo_stop.stop_lo_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted | met |
-| clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.289 |  |  |  | extracted | met |
-| lo_duty_spread_sys | lo.duty_spread_pct | <= 0.5 % | 0.2664 | 0.3669 | 0.4232 | 0.2187 |  | extracted | met |
-| lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3463 | 0.4604 | 0.388 | 0.6543 |  | extracted | met |
-| lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.0786..0.8592 (30 samples) | extracted | met |
-| lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.3921..1.898 (30 samples) | extracted | met |
-| nf_tt | model.nf_db | <= 8 dB | 4.656 |  |  |  |  | extracted | met |
+| function_gain | tone.gain_db | >= 5 dB | 7.153 |  |  |  |  | extracted / schematic | met |
+| function_rejection | tone.rej_db | >= 20 dB | 27.3 |  |  |  |  | extracted / schematic | met |
+| gain_0p9 | tone.gain_db | >= 5 dB | 7.153 | 7.185 | 8.359 | 6.993 |  | extracted / schematic | met |
+| gain_band | band.gain_db | >= 5 dB | 7.728 / 6.347 | 7.515 / 6.516 | 8.841 / 7.588 | 7.741 / 6.14 |  | extracted / schematic | met |
+| rejection | tone.rej_db | >= 20 dB | 27.3 | 22.01 | 24.32 | 26.08 |  | extracted / schematic | met |
+| lc_advantage | swc.advantage_db | >= 3 dB | 8.317 |  |  |  |  | extracted / schematic | met |
+| blocker | block.gain_drop_db | <= 1 dB | 0.05713 | 0.1194 | 0.06256 | 0.06255 |  | extracted / schematic | met |
+| s11 | tone.s11_db | <= -8 dB | -18.37 | -16.11 | -16.4 | -16.24 |  | extracted / schematic | met |
+| nf | model.nf_db | <= 8 dB | 4.657 | 4.53 | 4.094 | 4.46 |  | extracted / schematic | met |
+| power | band.power_mw | <= 60 mW | 57.08 |  |  |  |  | extracted / schematic | met |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.01 | 27.89 | 28.72 | 28.44 |  | extracted / schematic | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.05371 | 0.03451 | 0.07521 | 0.1483 |  | extracted / schematic | met |
+| duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.09987..0.5065 (30 samples) | extracted / none | met |
+| skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.5713..1.886 (30 samples) | extracted / none | met |
+| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 27.18..27.48 (8 samples) | extracted / schematic | met |
+| loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none / schematic | met |
+| bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none / schematic | met |
+| lo_start | lo.start_ns | <= 20 ns | 11.14 | 13.94 | 12.68 | 7.815 |  | extracted / none | met |
+| gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none / schematic | met |
+| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.503 | 1.37 | -1.163 | 6.036 |  | extracted / schematic | met |
+| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -5.225..9.426 (8 samples) | extracted / schematic | met |
+| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -86.2 | -84.06 | -85.7 | -85.09 |  | extracted / schematic | met |
+| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -56.9 | -54.61 | -56.76 | -61.47 |  | extracted / schematic | met |
+| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -70.61..-52.5 (8 samples) | extracted / schematic | missed at tt mismatch |
+| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -58.64..-53.31 (8 samples) | extracted / schematic | met |
+| clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted / none | met |
+| clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted / none | met |
+| clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted / none | met |
+| clock_stop_current_low | lo_stop.stop_lo_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted / none | met |
+| clock_restart | lo_stop.restart_ns | <= 20 ns |  | 2.283 |  |  |  | extracted / none | met |
+| lo_duty_spread_sys | lo.duty_spread_pct | <= 0.5 % | 0.2338 | 0.3473 | 0.4093 | 0.1869 |  | extracted / none | met |
+| lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3867 | 0.6082 | 0.4932 | 0.6965 |  | extracted / none | met |
+| lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.08324..0.9163 (30 samples) | extracted / none | met |
+| lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.6878..2.158 (30 samples) | extracted / none | met |
+| nf_tt | model.nf_db | <= 8 dB | 4.657 |  |  |  |  | extracted / schematic | met |
 
 - rejection is the gain at f_LO + 5 MHz less the gain at f_LO - 40 MHz (two -40 dBm tones); blocker is the
   in-band gain drop under a -5 dBm tone at f_LO - 40 MHz.
@@ -211,10 +211,10 @@ splits the deck's power_mw by pin from the deck's own measures (mean current of 
 | VDDLO | LO generator and the last buffers | 44.25 mW |
 | total | the row power (<= 60 mW) | 57.08 mW |
 
-The LO side (the generator and the last buffers that switch the gates of SW_L and SW_R at f_LO) takes
-77 % of the supply power. Review finding DR4 (`doc/design_review.rst`) is this budget: its fix, the last
-buffers' pfets at 3.75 times their nfet (design notes 34), keeps the total at 57.08 mW; the retimers' data delays of design notes 57
-add about 0.3 mW.
+The LO side (the generator and the last buffers that switch the gates of SW_L and SW_R at f_LO) takes 77 %
+of the supply power. Review finding DR4 (`doc/design_review.rst`) is this budget: its fix, the last buffers'
+pfets at 3.75 times their nfet (design notes 34), keeps the total at 57.08 mW; the retimers' data delays of
+design notes 57 add about 0.3 mW.
 
 ## Layout
 
@@ -254,28 +254,28 @@ their parameters from the same netlists.
 
 | figure | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at f_LO+5 MHz, model | dB | 7.209 | 7.219 | 8.436 | 7.142 |
-| gain at f_LO+5 MHz, transistors | dB | 7.154 | 7.184 | 8.36 | 6.995 |
-| model less transistors (row model_agreement, absolute) | dB | 0.05423 | 0.03448 | 0.07592 | 0.1473 |
-| gain at f_LO-40 MHz, model | dB | -19.17 | -15.06 | -16.24 | -18.25 |
-| gain at f_LO-40 MHz, transistors | dB | -20.14 | -14.83 | -15.95 | -19.09 |
-| rejection, model | dB | 26.37 | 22.28 | 24.67 | 25.39 |
-| rejection, transistors | dB | 27.3 | 22.02 | 24.31 | 26.08 |
-| S11 at f_LO+5 MHz, model | dB | -18.26 | -14.73 | -15.81 | -17.9 |
-| S11 at f_LO+5 MHz, transistors | dB | -18.38 | -16.11 | -16.39 | -16.25 |
-| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.656 | 4.531 | 4.092 | 4.46 |
-| OOB IIP3, tones at f_LO-40 and -85 MHz, model | dBm | 30.01 | 27.89 | 28.71 | 28.44 |
-| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.01562 | 0.02758 | 0.02344 | 0.01958 |
-| rejection without C_P, model | dB | 17.71 | 15.99 | 17.1 | 18.46 |
-| output noise from the source at f_LO+5 MHz | % | 34.23 | 35.23 | 38.97 | 35.81 |
-| ... from the source at the other sidebands | % | 0.03347 | 0.0327 | 0.03671 | 0.03586 |
-| ... from the Gm (drain and gate bias) | % | 37.47 | 38.59 | 33.54 | 36.65 |
-| ... from R_F | % | 8.359 | 7.309 | 7.973 | 10.23 |
-| ... from SW_L | % | 15.46 | 14.15 | 14.67 | 12.78 |
-| ... from SW_R | % | 0.7468 | 0.9013 | 0.5985 | 0.6014 |
-| ... from the match's losses | % | 3.417 | 3.515 | 3.889 | 3.575 |
-| Z_RF of the input bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 2.178 | 2.943 | 2.319 | 2.832 |
-| Z_RF of the output bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 7.136 | 7.677 | 6.201 | 7.593 |
+| gain at f_LO+5 MHz, model | dB | 7.206 | 7.22 | 8.434 | 7.141 |
+| gain at f_LO+5 MHz, transistors | dB | 7.153 | 7.185 | 8.359 | 6.993 |
+| model less transistors (row model_agreement, absolute) | dB | 0.05371 | 0.03451 | 0.07521 | 0.1483 |
+| gain at f_LO-40 MHz, model | dB | -19.18 | -15.06 | -16.25 | -18.25 |
+| gain at f_LO-40 MHz, transistors | dB | -20.15 | -14.82 | -15.96 | -19.09 |
+| rejection, model | dB | 26.38 | 22.28 | 24.68 | 25.4 |
+| rejection, transistors | dB | 27.3 | 22.01 | 24.32 | 26.08 |
+| S11 at f_LO+5 MHz, model | dB | -18.26 | -14.73 | -15.81 | -17.89 |
+| S11 at f_LO+5 MHz, transistors | dB | -18.37 | -16.11 | -16.4 | -16.24 |
+| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.657 | 4.53 | 4.094 | 4.46 |
+| OOB IIP3, tones at f_LO-40 and -85 MHz, model | dBm | 30.01 | 27.89 | 28.72 | 28.44 |
+| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.0156 | 0.0276 | 0.02341 | 0.01956 |
+| rejection without C_P, model | dB | 17.71 | 15.99 | 17.11 | 18.47 |
+| output noise from the source at f_LO+5 MHz | % | 34.22 | 35.24 | 38.96 | 35.81 |
+| ... from the source at the other sidebands | % | 0.03347 | 0.03274 | 0.03675 | 0.03585 |
+| ... from the Gm (drain and gate bias) | % | 37.48 | 38.59 | 33.54 | 36.65 |
+| ... from R_F | % | 8.357 | 7.31 | 7.972 | 10.23 |
+| ... from SW_L | % | 15.47 | 14.15 | 14.69 | 12.78 |
+| ... from SW_R | % | 0.7475 | 0.9009 | 0.5989 | 0.6023 |
+| ... from the match's losses | % | 3.416 | 3.516 | 3.888 | 3.575 |
+| Z_RF of the input bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 2.178 | 2.942 | 2.319 | 2.832 |
+| Z_RF of the output bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 7.135 | 7.675 | 6.202 | 7.592 |
 | SW_L on-resistance | ohm | 1.444 | 2.074 | 1.376 | 0.9954 |
 | SW_R on-resistance | ohm | 4.329 | 6.219 | 4.126 | 2.984 |
 
