@@ -55,16 +55,7 @@ def _read(folder, name):
 
 def core_view(text, name):
     """'extracted' or 'schematic': the view of lna_core that signoff sim says on its last line."""
-    m = re.search(r"^Not a sign-off\. (.*?); runs in ", text, re.M)
-    if not m:
-        _fail(f"{name}.log: no line 'Not a sign-off. ...; runs in': the log is cut or not signoff sim's")
-    said = m.group(1)
-    if said.startswith("Schematic of "):
-        cells = [c.strip() for c in said[len("Schematic of "):].split(",")]
-        return "schematic" if "lna_core" in cells else "extracted"
-    if said.startswith("Extracted netlists"):
-        return "extracted"
-    _fail(f"{name}.log: cannot tell the view of lna_core from {said!r}")
+    return "extracted" if "lna_core" in drawn_view(text, name) else "schematic"
 
 
 LEAVES = ("lna_core", "lna_gm")     # the drawn leaves
