@@ -22,6 +22,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from measure import wrdata
+from measure.wrdata import MeasureError
 from model import lna, npath
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,29 +48,15 @@ class RecordError(Exception):
 # NGSPICE SIDE
 
 def read_record(path):
-    """{column: array} of one wrdata record of the deck: the header COLUMNS, rows of finite numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path.name}: no record")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != COLUMNS:
-        raise RecordError(f"{path.name}: header is not {' '.join(COLUMNS)}")
-    if len(lines) < 2:
-        raise RecordError(f"{path.name}: no rows")
-    rows = []
-    for n, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(COLUMNS):
-            raise RecordError(f"{path.name}: line {n} has {len(fields)} fields, not {len(COLUMNS)}")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError:
-            raise RecordError(f"{path.name}: line {n} is not numbers") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data < 0):
-        raise RecordError(f"{path.name}: a value is not finite or is negative")
-    if data[0, 0] <= 0 or np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path.name}: frequencies not positive and rising")
-    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+    """{column: array} of one wrdata record of the deck, read by the project's reader (measure.wrdata, whose
+    own tests hold its faults), and noise densities that are not negative."""
+    try:
+        rec = wrdata.read(path, COLUMNS[1:], axis="frequency")
+    except MeasureError as err:
+        raise RecordError(str(err)) from None
+    if any(np.any(rec[c] < 0) for c in COLUMNS[1:]) or rec["frequency"][0] <= 0:
+        raise RecordError(f"{Path(path).name}: a negative noise density or frequency")
+    return rec
 
 
 def run_deck(workdir):
@@ -226,10 +214,8 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         run_deck(tmp_path)
 
 
-@pytest.mark.parametrize("name, reason", [("no_such.dat", "no record"), ("empty.dat", "header"),
-                                          ("missing_column.dat", "header"), ("header_only.dat", "no rows"),
-                                          ("short_row.dat", "fields"), ("garbled_token.dat", "not numbers"),
-                                          ("nan.dat", "not finite")])
+@pytest.mark.parametrize("name, reason", [("no_such.dat", "cannot read"), ("missing_column.dat", "column .onoise_rlm. missing"),
+                                          ("negative.dat", "negative")])
 def test_bad_record_fails(name, reason):
     with pytest.raises(RecordError, match=reason):
         read_record(CASES / name)

@@ -12,7 +12,7 @@ Small inputs for the measure tests, written by the project.
   -12 dB at +40 MHz, whose edges and notch depths the test states.
 - `match_noise/`: `match_noise.sp`, the bench's lossy pi match between a noiseless source and a noiseless load
   with each loss resistor's .noise part, which `tests/test_model_match_noise.py` runs with ngspice in a
-  temporary folder and holds the model's match-noise formula against; `good.dat` and one hand-written fault a
-  file (empty, header only, missing column, short row, garbled token, nan) for the test's record reader.
+  temporary folder and holds the model's match-noise formula against; `good.dat`, and hand-written faults
+  (a missing column, a negative density) for the test's record reader, which is measure.wrdata's.
 - `xschem/kulan_notch_tb.sch`: one instance of `xschem/kulan_notch.sym` with a labelled net on each pin, which
   `tests/test_xschem_symbol.py` netlists with xschem to check the instance line's port order.
