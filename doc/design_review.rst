@@ -229,7 +229,9 @@ or upkeep.
      - high
      - layout/lna_gm.py computes each device's gate resistance (fingers strapped from both ends) and
        source strap from the drawn geometry and the kit's sheet and contact resistances, and prints them:
-       1.89 / 1.70 ohm against 2 ohm, 0.071 / 0.048 ohm against 0.2 ohm. The top keeps CWRFIN and CWRFOUT.
+       1.89 / 1.70 ohm against 2 ohm, 0.071 / 0.048 ohm against 0.2 ohm with typical values; at the kit's
+       high-resistance corner the NMOS gate is 2.17 ohm, over the budget (pending gm_gate_res_high). The top
+       keeps CWRFIN and CWRFOUT.
        A drain-resistance estimate (2.2 ohm a device, 0.16 dB) kept the drains fully contacted (design
        notes 59).
      - ``tests/test_layout_gm.py`` (the budgets on known answers, a factor of 2 caught); cells/kulan_notch.spice

@@ -69,6 +69,8 @@ LINK_Y = (15.6, 16.6) # DNW tie to VDD, metal 2
 RP1, RCP1 = 48.2, 145.28
 RCVIA, RCVIA2 = 4.5, 3.41
 RM1, RM2, RM3 = 0.125, 0.125, 0.047
+# the same at the kit's high-resistance corner (res_high__cap_high.spice), which ss_hot and ss_cold take
+HIGH = dict(rp1=53.52, rcp1=213.88, rcvia=11.85, rcvia2=6.623, rm1=0.139, rm2=0.139, rm3=0.0533)
 
 GRID = 0.005
 
@@ -133,14 +135,15 @@ def gate_resistance(nf, w_f, l, pitch, row0, n_row, r_bars, r_feeds, r_sheet=RP1
     return finger / nf + end_fed(par(*r_bars), *r_feeds)
 
 
-def source_strap(n_strips, strip_len, strip_w, n_via1, n_via2, finger_len, finger_w, sheet_len, sheet_w):
+def source_strap(n_strips, strip_len, strip_w, n_via1, n_via2, finger_len, finger_w, sheet_len, sheet_w, kit=None):
     """Metal from the source strips to the supply sheet's far edge: each metal 1 strip (strip_len of it)
     as if its current, fed along its length, left at one end (half its end-to-end ohms), in parallel over
     the strips; the via1 and via2 arrays; each strip's metal 3 finger, finger_len long, as a whole, in
     parallel; the metal 3 sheet, sheet_len by sheet_w."""
     positive(n_strips, strip_len, strip_w, n_via1, n_via2, finger_len, finger_w, sheet_len, sheet_w)
-    return (RM1 * strip_len / strip_w / 2 / n_strips + RCVIA / n_via1 + RCVIA2 / n_via2
-            + RM3 * finger_len / finger_w / n_strips + RM3 * sheet_len / sheet_w)
+    k = kit or dict(rm1=RM1, rcvia=RCVIA, rcvia2=RCVIA2, rm3=RM3)
+    return (k["rm1"] * strip_len / strip_w / 2 / n_strips + k["rcvia"] / n_via1 + k["rcvia2"] / n_via2
+            + k["rm3"] * finger_len / finger_w / n_strips + k["rm3"] * sheet_len / sheet_w)
 
 
 class Drawing:
@@ -492,20 +495,29 @@ def main(out):
 
 
 def budgets(n, p):
-    """Gate resistance and source straps, from the drawn numbers."""
-    for name, dev, spec in (("XMN", n, NMOS), ("XMP", p, PMOS)):
-        bars = [RM1 * b.width() / b.height() for b in dev["bars"]]
-        buses = [RM2 * (dev["bus_x"][1] - dev["bus_x"][0]) / b.height() for b in dev["bars"]]
-        r_bars = [par(a, b) for a, b in zip(bars, buses)]
-        # feeds: metal 3 from the plate's edge down to the device's middle height, between its two bars
-        y_mid = Y0 + spec["wf"] / 2
-        r_feed = RM3 * (Y_M - PLATE_BOT - y_mid) / FEED_W
-        rg = gate_resistance(spec["nf"], spec["wf"], spec["l"], dev["pitch"], ROW0[dev["pmos"]], dev["n_row"], r_bars, (r_feed, r_feed))
-        sx = dev["sheet_x"]
-        y1 = Y0 + spec["wf"]
-        strap = source_strap(spec["nf"] // 2 + 1, M1_REACH * spec["wf"], M1_SD, dev["via1_s"], dev["via2_s"],
-                             dev["sheet_hi"] - (y1 - spec["wf"] / 4), M23_W, SHEET_TOP - dev["sheet_hi"], sx[1] - sx[0])
-        print(f"{name}: gate {rg:.3f} ohm (limit 2), source strap {strap:.4f} ohm (limit 0.2)")
+    """Gate resistance and source straps, from the drawn numbers: with the kit's typical values (the budget's
+    lines), then with its high-resistance corner's, printed apart."""
+    typical = dict(rp1=RP1, rcp1=RCP1, rcvia=RCVIA, rcvia2=RCVIA2, rm1=RM1, rm2=RM2, rm3=RM3)
+    for corner, k in (("typical", typical), ("res_high", HIGH)):
+        for name, dev, spec in (("XMN", n, NMOS), ("XMP", p, PMOS)):
+            bars = [k["rm1"] * b.width() / b.height() for b in dev["bars"]]
+            buses = [k["rm2"] * (dev["bus_x"][1] - dev["bus_x"][0]) / b.height() for b in dev["bars"]]
+            r_bars = [par(a, b) for a, b in zip(bars, buses)]
+            # feeds: metal 3 from the plate's edge down to the device's middle height, between its two bars
+            y_mid = Y0 + spec["wf"] / 2
+            r_feed = k["rm3"] * (Y_M - PLATE_BOT - y_mid) / FEED_W
+            rg = gate_resistance(spec["nf"], spec["wf"], spec["l"], dev["pitch"], ROW0[dev["pmos"]], dev["n_row"],
+                                 r_bars, (r_feed, r_feed), r_sheet=k["rp1"], r_licon=k["rcp1"])
+            sx = dev["sheet_x"]
+            y1 = Y0 + spec["wf"]
+            strap = source_strap(spec["nf"] // 2 + 1, M1_REACH * spec["wf"], M1_SD, dev["via1_s"], dev["via2_s"],
+                                 dev["sheet_hi"] - (y1 - spec["wf"] / 4), M23_W, SHEET_TOP - dev["sheet_hi"],
+                                 sx[1] - sx[0], kit=k)
+            if corner == "typical":
+                print(f"{name}: gate {rg:.3f} ohm (limit 2), source strap {strap:.4f} ohm (limit 0.2)")
+            else:
+                print(f"{name} at the kit's res_high corner: gate {rg:.3f} ohm{' (over the 2 ohm budget)' if rg > 2 else ''}, "
+                      f"source strap {strap:.4f} ohm")
 
 
 def lef(d, path):

@@ -143,8 +143,8 @@ in `doc/datasheet.md` and design notes 47-48 and 54 (the first ran before the lo
 Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch (out of reach inside the
 power row after three recorded attempts, design notes 58; its samples at ss_hot and ff_cold were run once
 and are not in CI, for CPU), the passband's lower edge at ss_hot (-7.5 MHz against a budget of
-+/-8 MHz; no row covers it), the drawn Gm's wiring capacitance on OUT (192 fF against a budget of 100 fF)
-and its layout key in the LNA's configuration (design notes 59 and 60), a find in the kit's models, and the
++/-8 MHz; no row covers it), the drawn Gm's wiring capacitance on OUT (192 fF against a budget of 100 fF),
+its NMOS gate resistance at the kit's high-resistance corner (2.17 ohm against 2) and its layout key in the LNA's configuration (design notes 59 and 60), a find in the kit's models, and the
 high-rejection mode, which is not built: the model puts the planned knobs (the Gm's gain, LO overlap, a
 lower VSW) at most 3.8 dB above the default mode's rejection within the 4.2 dB gain drop, far from the
 45 dB aimed at, because C_S (5.5 pF, kept small for the passband) leaves almost no feed-forward to cancel
@@ -158,7 +158,7 @@ RFIN) that sends the switch edges' current at 4 f_LO and above into RFIN's own c
 50); into the 50 ohm load the 4 f_LO multiples stay at -30 to -36 dBm, for the next stage's filter. At
 f_LO, in band, nothing filters: without mismatch the retimers' data once raced the end of their own
 pulses and left a fixed term (-62.8 dBm at ff_cold); the data lines now switch well after that end
-(design notes 57), and what is left is the paths' edge mismatch, 6-11 uA at f_LO per ps of one
+(design notes 57), and what is left is the paths' edge mismatch, 4-11 uA at f_LO per ps of one
 input-bank edge (design notes 58).
 
 ### Run time
@@ -262,7 +262,7 @@ What an integrator takes to place the IP, and where each comes from:
 | schematic symbol of the top, pins in the subcircuit's order | `xschem/kulan_notch.sym` | written by hand; `tests/test_xschem_symbol.py` netlists a schematic holding it with xschem and checks the instance line |
 | layout of the switch core and of the Gm | `build/layout/lna_core.gds`, `lna_gm.gds` | `make layout` (`layout/lna_core.py`, `layout/lna_gm.py`); not committed |
 | LEF abstracts of the drawn leaves (size, pins on their own metal, the rest as obstruction) | `build/layout/lna_core.lef`, `lna_gm.lef` | the same scripts, in the same run; signoff's lef check holds each against its layout |
-| extracted netlists (capacitance only, fingers merged) | `build/layout/lna_core.pex.spice`, `lna_gm.pex.spice` | `make layout-pex` |
+| extracted netlists (capacitance only) | `build/layout/lna_core.pex.spice` (fingers merged); lna_gm's in `build/signoff/lna_gm/` | `make layout-pex`; `signoff run signoff/lna_gm.toml` |
 
 The other four blocks (lna_logen, lna_dcloop, lna_bbnet, lna_decap) and the top are not drawn; the top keeps
 its estimated wires between blocks (CWRFIN, CWRFOUT, CWLO0-3) until a drawn top replaces them.
@@ -291,7 +291,7 @@ While designing:
   its extraction.
 - `make layout` draws the core and the Gm into `build/layout/lna_core.gds` and `lna_gm.gds`, each with its
   LEF abstract beside it (`.lef`), and prints the Gm's gate and strap resistances; `make layout-pex`
-  extracts both (capacitance only) and merges each device's fingers (lna_core's for the whole-LNA benches); `make
+  extracts the core (capacitance only) and merges each device's fingers, for the whole-LNA benches; `make
   layout-png` redraws `doc/layout_lna_core.png` and `doc/layout_lna_gm.png`.
 - Outside CI, with their results in `doc/design-notes.md`: `make startup-lna` (the whole LNA from the
   supply ramp), `make vsw-sweep`, `make passband-sweep` and `make crossings`.

@@ -233,7 +233,9 @@ um, 80 fingers) sits in a p-well inside deep n-well, tapped to VBN, the deep n-w
 ring; the PMOS (600/0.15 um, 120 fingers) in its n-well on VBP; gates strapped from both ends; the 15 MIM
 units of the gate couplers above, their top plates (metal 4) on IN, their bottom plates on the gates; R_F
 and the gate resistors in poly with shorted dummies. From the drawn geometry (printed by the script): gate
-resistance 1.89 / 1.70 ohm (NMOS / PMOS, budget 2 ohm), source straps 0.071 / 0.048 ohm (0.2 ohm). Wiring
+resistance 1.89 / 1.70 ohm (NMOS / PMOS, budget 2 ohm) with the kit's typical sheet and contact values, 2.17 /
+1.94 ohm with its high-resistance corner's (the NMOS over the budget, open), source straps 0.071 / 0.048 ohm
+(0.2 ohm; 0.121 / 0.082 at the high corner). Wiring
 capacitance inside the cell: IN 21 fF (budget 50 fF), OUT 192 fF (budget 100 fF, open: design notes 59).
 In the whole LNA the drawn Gm cost 0.65 dB of gain at tt against its schematic (scratch runs, design notes
 59), and its layout key is not in the LNA's configuration yet (design notes 60): every figure above

@@ -532,8 +532,11 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     met3 wider than 3 um needing 0.4 um of space (every such gap 0.4 um); licon.9 and psdm.5a on the PMOS
     bars' first contact row (0.235 um from p+ diffusion); 44 via2 cuts 0.205 um long where a cut array's
     corner fell off the 5 nm grid (the array's corner snapped, not each edge). Budgets from the geometry
-    (the kit's sheet and contact resistances, `tests/test_layout_gm.py` on known answers): gate 1.89 ohm
-    (NMOS) and 1.70 ohm (PMOS) against 2 ohm, source straps 0.071 and 0.048 ohm against 0.2 ohm. The
+    (the kit's typical sheet and contact resistances, `tests/test_layout_gm.py` on known answers): gate
+    1.89 ohm (NMOS) and 1.70 ohm (PMOS) against 2 ohm, source straps 0.071 and 0.048 ohm against 0.2 ohm;
+    with the kit's high-resistance corner (res_high__cap_high, which ss_hot and ss_cold take) the NMOS gate
+    reads 2.17 ohm, over the budget (open in signoff/pending), the PMOS 1.94 ohm, the straps 0.121 and
+    0.082 ohm. Most of the NMOS gate is its fingers' poly (5 um fingers at L = 0.2 um, 1.39 ohm there). The
     extracted Gm's gm within 2 % of the schematic's at every corner (gm_drawn: 107.1 / 97.8 / 119.2 / 120.6
     mS at tt / ss_hot / ss_cold / ff_cold against 108.4 / 99.4 / 121.6 / 121.1, on the first cut).
     In the whole LNA the extracted Gm first cost 0.77 dB of gain (tone bench at tt: 7.15 to 6.38 dB, S11
