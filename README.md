@@ -262,7 +262,7 @@ What an integrator takes to place the IP, and where each comes from:
 | schematic symbol of the top, pins in the subcircuit's order | `xschem/kulan_notch.sym` | written by hand; `tests/test_xschem_symbol.py` netlists a schematic holding it with xschem and checks the instance line |
 | layout of the switch core and of the Gm | `build/layout/lna_core.gds`, `lna_gm.gds` | `make layout` (`layout/lna_core.py`, `layout/lna_gm.py`); not committed |
 | LEF abstracts of the drawn leaves (size, pins on their own metal, the rest as obstruction) | `build/layout/lna_core.lef`, `lna_gm.lef` | the same scripts, in the same run; signoff's lef check holds each against its layout |
-| extracted netlists (capacitance only) | `build/layout/lna_core.pex.spice` (fingers merged); lna_gm's in `build/signoff/lna_gm/` | `make layout-pex`; `signoff run signoff/lna_gm.toml` |
+| extracted netlists (capacitance only) | `build/layout/lna_core.pex.spice` (fingers merged); lna_gm's in `build/signoff/lna_gm/spec/gm/<corner>/cells.spice` | `make layout-pex`; `signoff run signoff/lna_gm.toml` |
 
 The other four blocks (lna_logen, lna_dcloop, lna_bbnet, lna_decap) and the top are not drawn; the top keeps
 its estimated wires between blocks (CWRFIN, CWRFOUT, CWLO0-3) until a drawn top replaces them.
