@@ -16,6 +16,7 @@ VSIG src 0 dc 0 sin(0 6.325m {flo+foff_sig} {trf})
 .tran 5p 300n 100n 5p
 .control
 set num_threads=1
+.include lna_start.inc
 run
 set wrfile = band.dat
 .include lna_wrdata.inc

@@ -18,6 +18,7 @@ VBLK src src1 dc 0 sin(0 {vblk} {flo+foff_blk} {trf})
 .tran 5p 300n 100n 5p
 .control
 set num_threads=1
+.include lna_start.inc
 run
 set wrfile = block_ref.dat
 .include lna_wrdata.inc

@@ -6,13 +6,18 @@ IIB    vddb   ibias {ibiasv}
 RIB    vddb   ibias 1meg
 
 * SETTLED BIAS
-* RB times the baseband capacitance is microseconds, so the transient starts from the operating point with
-* RFIN, RFOUT and every baseband node at VSW and LSHk at 0. With a .nodeset alone the operating point, solved
-* with the LO at rest, left the off paths' baseband nodes at 0.12 V and RFIN 4 mV above its running value,
-* which the AC-coupled Gm gates turned into a 10 mV dip at RFOUT that was still settling in the window.
-.ic v(rfin)={vswv} v(rfout)={vswv}
-+ v(xdut.bbl0)={vswv} v(xdut.bbl1)={vswv} v(xdut.bbl2)={vswv} v(xdut.bbl3)={vswv}
-+ v(xdut.bbr0)={vswv} v(xdut.bbr1)={vswv} v(xdut.bbr2)={vswv} v(xdut.bbr3)={vswv}
+* RB times the baseband capacitance is microseconds, so the transient starts from a settled bias: RFIN and the
+* input-side baseband nodes BBLk at vst_in, RFOUT and the output-side BBRk at vst_out, LSHk at 0. The deck's
+* .control sets vst_in and vst_out to RFIN's and RFOUT's DC in an operating point solved just before
+* (lna_start.inc), which holds the sample's own offset: 35 mV in tone sample 7 at tt on the drawn Gm, where a
+* start at VSW left RFOUT still rising by 4 mV through the window (design notes 61). The operating point is
+* not itself the start: solved with the LO at rest, it leaves the off paths' baseband nodes at 0.12 V, which
+* the AC-coupled Gm gates turned into a 10 mV dip at RFOUT that was still settling in the window.
+.param vst_in = {vswv}
+.param vst_out = {vswv}
+.ic v(rfin)={vst_in} v(rfout)={vst_out}
++ v(xdut.bbl0)={vst_in} v(xdut.bbl1)={vst_in} v(xdut.bbl2)={vst_in} v(xdut.bbl3)={vst_in}
++ v(xdut.bbr0)={vst_out} v(xdut.bbr1)={vst_out} v(xdut.bbr2)={vst_out} v(xdut.bbr3)={vst_out}
 + v(lsh0)=0 v(lsh1)=0 v(lsh2)=0 v(lsh3)=0
 
 * LO START

@@ -18,6 +18,7 @@ VREJ src src1 dc 0 sin(0 6.325m {flo+foff_rej} {trf})
 .tran 5p 300n 100n 5p
 .control
 set num_threads=1
+.include lna_start.inc
 run
 set wrfile = swc_lc.dat
 .include lna_wrdata.inc

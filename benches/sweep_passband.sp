@@ -34,6 +34,7 @@ V12 pb11 0    dc 0 sin(0 {vtone} {flo+side*60e6} {trf} 0 -1980)
 .tran 5p 300n 100n 5p
 .control
 set num_threads=1
+.include lna_start.inc
 run
 set wrfile = passband.dat
 .include lna_wrdata.inc

@@ -22,6 +22,7 @@ VREJ src src1 dc 0 sin(0 {vtone} {flo+foff_rej} {trf})
 .tran 5p 300n 100n 5p
 .control
 set num_threads=1
+.include lna_start.inc
 run
 set wrfile = tone.dat
 .include lna_wrdata.inc

@@ -574,3 +574,24 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     (lna_gm_in_lna) for a start that settles a sample's own offset, and for the 0.65 dB of gain that the
     drawn Gm's wiring takes. The datasheet's curves are from the schematic Gm again (a new `make
     datasheet-sweeps`), so passband_edge (-7.5 MHz at ss_hot) stays open.
+
+## The RF decks' start (`benches/lna_start.inc`; tone bench at tt, nominal and the 8 samples)
+61. Tone sample 7's drift of note 60 was the bench's, not the Gm's. Every RF deck (tone, band, block, swc,
+    the passband sweep) started RFIN, RFOUT and the baseband nodes at VSW, but a sample's bias settles at
+    its own offset, the main Gm's current against its replica's through R_F and RB, and RB times the
+    baseband capacitance is microseconds: at VSW the window caught the first part of that settling in
+    every run. Without mismatch the window's dc_out read 3.50 mV, about half of the settled 7.40 mV. Fix:
+    an operating point solved first (the LO at rest) gives RFIN's and RFOUT's DC, and the deck's .control
+    sets the start to them (op, alterparam vst_in and vst_out, reset, then the run; signoff keeps a sample's
+    mismatch across reset). In sample 7 on the drawn Gm the operating point reads RFIN 335.2 mV and RFOUT
+    336.7 mV; from there the window reads dc_out 37.47 mV with drift 1.00 mV (was 15.3 mV and 5.68 mV, still
+    rising), and without mismatch 7.38 mV with 1.16 mV (was 3.43 and 1.86 mV). The 8 samples at tt on the
+    drawn Gm: drift 1.00-1.35 mV, dc_out -20.9 to 37.5 mV (inside the rows' +/-100 mV; the old start read
+    -5.2 to 9.4 mV on the schematic Gm, not settled). Gain, rejection and S11 move by 0.03 dB or less at tt
+    (schematic Gm: 7.15 to 7.18 dB, 27.30 to 27.25 dB, -18.37 to -18.43 dB). The four tone runs at tt,
+    side by side on a shared machine: 110.3 s of CPU (schematic Gm, start at VSW), 105.6 s (schematic,
+    settled start), 111.4 s (drawn Gm, VSW), 115.7 s (drawn, settled): within the 5 % that runs side by
+    side differ by here. A board re-tune for the drawn Gm's input capacitance was tried and not kept: LM 8.0
+    nH in place of 8.8 nH gives 6.68 dB of gain (+0.15) and S11 -19.7 dB at tt, but 0.6 dB less rejection,
+    which ss_hot (22.0 dB on the schematic Gm) can't spare; LM 8.4 nH with CM 4.0 or 4.3 pF, and CM 4.0 pF
+    alone, were in between or worse.
