@@ -587,7 +587,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     336.7 mV; from there the window reads dc_out 37.47 mV with drift 1.00 mV (was 15.3 mV and 5.68 mV, still
     rising), and without mismatch 7.38 mV with 1.16 mV (was 3.43 and 1.86 mV). The 8 samples at tt on the
     drawn Gm: drift 1.00-1.35 mV, dc_out -20.9 to 37.5 mV (inside the rows' +/-100 mV; the old start read
-    -5.2 to 9.4 mV on the schematic Gm, not settled). Gain, rejection and S11 move by 0.03 dB or less at tt
+    -5.2 to 9.4 mV on the schematic Gm, not settled). The block bench at ss_cold, where the old start
+    drifted most (3.7 mV with the blocker): 2.07 mV without and 2.74 mV with it, gain drop 0.049 dB. Gain, rejection and S11 move by 0.03 dB or less at tt
     (schematic Gm: 7.15 to 7.18 dB, 27.30 to 27.25 dB, -18.37 to -18.43 dB). The four tone runs at tt,
     side by side on a shared machine: 110.3 s of CPU (schematic Gm, start at VSW), 105.6 s (schematic,
     settled start), 111.4 s (drawn Gm, VSW), 115.7 s (drawn, settled): within the 5 % that runs side by
