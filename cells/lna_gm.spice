@@ -5,8 +5,11 @@
 * GM PAIR
 * L = 0.2 um on the NMOS: its mirror diode runs at Vds ~ 0.8 V against this device's VSW, and DIBL at 0.15 um
 * spread the current over 3.9-7.5 mA across the corners (6.1-6.9 mA at 0.2 um).
-XMN OUT GN VSS VBN sky130_fd_pr__nfet_01v8 w=400 l=0.2 nf=80 ad=59.45 as=59.45 pd=433.8 ps=433.8 $ ~6.5 mA, ~60 mS at ss_hot
-XMP OUT GP VDD VBP sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=120 ad=88.45 as=88.45 pd=645.4 ps=645.4 $ twice the NMOS: keeps VGP inside the OTA's output range
+* Fingers of 2.5 um, drawn as two rows of nf/2 with a gate bar between the rows: 5 um fingers put 2.17 ohm in the
+* NMOS gate at the kit's high-resistance corner (budget 2 ohm). Two rows of 80 (120) fingers hold 80 (120) drain
+* strips and 82 (122) source strips, 0.29 um of diffusion a um of width each (ad, as).
+XMN OUT GN VSS VBN sky130_fd_pr__nfet_01v8 w=400 l=0.2 nf=160 ad=58 as=59.45 pd=446.4 ps=457.56 $ ~6.5 mA, ~60 mS at ss_hot
+XMP OUT GP VDD VBP sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=240 ad=87 as=88.45 pd=669.6 ps=680.76 $ twice the NMOS: keeps VGP inside the OTA's output range
 
 * GATE COUPLING AND BIAS
 * 12x the gate's effective capacitance (Miller included): 0.33-0.47 dB of loss per gate at 0.7 GHz
