@@ -6,8 +6,9 @@
 * BIAS
 .subckt lna_dcloop_bias IBIAS VGN VPB VBN VBP VDD VSS
 XRI IBIAS VGN VSS sky130_fd_pr__res_high_po w=2 l=1.85 $ ~500 ohm: keeps the pin's wire off VGN
-* 1/40 of the Gm NMOS; 10 um rather than 5 um because its mismatch sets the Gm current (sigma 6.6 % at 5 um)
-XMD VGN VGN VSS VBN sky130_fd_pr__nfet_01v8 w=10 l=0.2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* 1/40 of the Gm NMOS; 10 um rather than 5 um because its mismatch sets the Gm current (sigma 6.6 % at 5 um);
+* in the Gm's 2.5 um fingers, since the kit's models differ by finger width (at 5 um the Gm drew 2-4 % less)
+XMD VGN VGN VSS VBN sky130_fd_pr__nfet_01v8 w=10 l=0.2 nf=4 ad=2.175 as=2.175 pd=16.74 ps=16.74
 XMB VPB VGN VSS VBN sky130_fd_pr__nfet_01v8 w=1 l=0.2 nf=1 ad=0.435 as=0.435 pd=3.87 ps=3.87 $ 20 uA OTA tail reference
 XMPB VPB VPB VDD VBP sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
 .ends lna_dcloop_bias
@@ -32,9 +33,10 @@ XCC  OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 XRGN VGN GNR VSS sky130_fd_pr__res_high_po w=1 l=15
 XRGP VGP GPR VSS sky130_fd_pr__res_high_po w=1 l=15
 * 1/10 rather than 1/40: the replica's mismatch times the main pair's output resistance moves RFOUT, and
-* at 1/40 one of 8 samples put RFOUT 85 mV off VSW
-XMNR REP GNR VSS VBN sky130_fd_pr__nfet_01v8 w=40 l=0.2 nf=8 ad=7.25 as=7.25 pd=52.9 ps=52.9
-XMPR REP GPR VDD VBP sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=10.15 as=10.15 pd=74.06 ps=74.06
+* at 1/40 one of 8 samples put RFOUT 85 mV off VSW. In the Gm's 2.5 um fingers: 5 um fingers against the
+* Gm's 2.5 um put RFOUT 58-81 mV off VSW over the corners
+XMNR REP GNR VSS VBN sky130_fd_pr__nfet_01v8 w=40 l=0.2 nf=16 ad=6.525 as=6.525 pd=50.22 ps=50.22
+XMPR REP GPR VDD VBP sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=24 ad=9.425 as=9.425 pd=72.54 ps=72.54
 XRL REP VSW VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ ~10x the main output's DC load (R_F + RB)
 .ends lna_dcloop_rep
 
