@@ -5,8 +5,7 @@
 #   make signoff                   signoff run on every configuration in signoff/
 #   make layout                    the drawn leaves, build/layout/lna_core.gds and lna_gm.gds, with their LEF
 #                                  abstracts (klayout.db)
-#   make layout-pex                lna_core's extraction with each device's fingers merged, for the whole-LNA
-#                                  benches (lna_gm's layout key is open: signoff/pending, lna_gm_in_lna)
+#   make layout-pex                their extractions with each device's fingers merged, for the whole-LNA benches
 #   make layout-png                their plots, doc/layout_lna_core.png and doc/layout_lna_gm.png
 PYTHON  ?= python3
 SIGNOFF ?= signoff
@@ -35,6 +34,8 @@ layout:
 layout-pex: layout
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core --out build/layout/extract --to build/layout/extract
 	$(PYTHON) layout/merge_fingers.py build/layout/extract/lna_core.spice build/layout/lna_core.pex.spice
+	$(SIGNOFF) extract signoff/lna_gm.toml lna_gm --out build/layout/extract_gm --to build/layout/extract_gm
+	$(PYTHON) layout/merge_fingers.py build/layout/extract_gm/lna_gm.spice build/layout/lna_gm.pex.spice
 
 layout-png: layout
 	$(PYTHON) layout/plot_layout.py build/layout/lna_core.gds doc/layout_lna_core.png

@@ -3,7 +3,9 @@
 .include ../cells/lna_gm.spice
 .include ../cells/lna_dcloop.spice
 .include ../cells/lna_decap.spice
-* for hand runs (signoff sets vdd, models, temperature and corner)
+* for hand runs (signoff sets vdd, models, temperature and corner); a hand run needs `set ngbehavior=hsa` in
+* ngspice's .spiceinit, as signoff's runs have: without it the kit's models read wrong here (RFOUT 58-81 mV
+* off VSW where signoff's runs read 206-311 mV, on a trial Gm; design notes 62)
 .param vdd=1.8
 
 * SUPPLIES

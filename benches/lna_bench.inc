@@ -32,7 +32,9 @@ RCLK  clks clk2x 100
 * (RFIN is about 44 ohm || 5.6 pF); the pi matches it over 0.7-1.0 GHz and sends the LO's harmonics
 * (4 f_LO and up, from the switch edges) into RFIN's own capacitance rather than the antenna: 25 dB
 * less at 4 f_LO than the shunt-L, series-C network it replaced. Inductor Q 30 at 0.9 GHz, capacitors
-* Q 100.
+* Q 100. LM 8.2 nH, 8.8 nH before the Gm was drawn: the drawn Gm's gates carry 0.43 pF to the rails and
+* bodies (most of it the MIM bottom plates), which the couplers bring to RFIN; with 8.8 nH that left S11 at
+* -8.6 dB and the gain 1 dB down at f_LO 1.0 GHz (design notes 63).
 RS    src port 50
 VPORT port pin dc 0
 CB    pin cbr 100p
@@ -43,7 +45,7 @@ LM    mnet lmr {lmatch}
 RLM   lmr rfin {2*3.14159265*0.9e9*lmatch/30}
 CPADI rfin 0 0.3p
 .param cmatch = 4.3p
-.param lmatch = 8.8n
+.param lmatch = 8.2n
 
 * ---- output: pad, DC block, 50 ohm load (the next stage's input and the test port) ----
 CPADO rfout 0 0.2p

@@ -227,13 +227,14 @@ or upkeep.
      - The drawn Gm's budgets are invisible to a capacitance-only extraction (gate and source-strap
        resistance), and its wires between blocks would go.
      - high
-     - layout/lna_gm.py computes each device's gate resistance (fingers strapped from both ends) and
-       source strap from the drawn geometry and the kit's sheet and contact resistances, and prints them:
-       1.89 / 1.70 ohm against 2 ohm, 0.071 / 0.048 ohm against 0.2 ohm with typical values; at the kit's
-       high-resistance corner the NMOS gate is 2.17 ohm, over the budget (pending gm_gate_res_high). The top
-       keeps CWRFIN and CWRFOUT.
-       A drain-resistance estimate (2.2 ohm a device, 0.16 dB) kept the drains fully contacted (design
-       notes 59).
+     - layout/lna_gm.py computes each device's gate resistance (fingers strapped from both ends), source
+       strap and drain wiring from the drawn geometry and the kit's sheet and contact resistances, with
+       its typical and its high-resistance values, and prints them. The 5 um fingers of the first cut put
+       2.17 ohm in the NMOS gate at the high corner (design notes 59); in two rows of 2.5 um fingers the
+       gates read 0.888 / 1.065 ohm (NMOS, typical / high) and 0.841 / 0.992 ohm (PMOS) against 2 ohm, the
+       source straps 0.099 / 0.169 and 0.090 / 0.144 ohm against 0.2 ohm, the drains 0.331 / 0.473 and
+       0.328 / 0.437 ohm against the 0.5 ohm set for them, since a C-only extraction can't show what
+       cutting OUT's capacitance costs there (design notes 62). The top keeps CWRFIN and CWRFOUT.
      - ``tests/test_layout_gm.py`` (the budgets on known answers, a factor of 2 caught); cells/kulan_notch.spice
    * - R6-6
      - The LO's emission at RFIN, measured by no row: -33.4 dBm at 4 f_LO into the 50 ohm source at tt

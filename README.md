@@ -58,9 +58,12 @@ f_LO 0.7-1.0 GHz; -40 to 85 C; the corners are those of the locked limits file (
 -40 C with 1.71 V; ff at -40 C with 1.89 V; passives moving with the transistors).
 
 The bench around the IP (`benches/lna_bench.inc`, `benches/package.inc`) holds all of the above. The RF decks
-(`lna_settled.inc`) start from the settled bias (`.ic` at VSW on RFIN, RFOUT and the baseband nodes) with the
-LO in order (`.ic` on its divider latches and duty loop at design values), start the tones with the LO and
-measure over 100-300 ns.
+(`lna_settled.inc`, `lna_start.inc`) start from the settled bias (`.ic` on RFIN, RFOUT and the baseband nodes
+at RFIN's and RFOUT's DC from an operating point solved first, so each mismatch sample starts at its own
+offset; design notes 61) with the LO in order (`.ic` on its divider latches and duty loop at design values),
+start the tones with the LO and measure over 100-300 ns. A deck run by hand (`cd benches && ngspice -b
+tone.sp`) needs `set ngbehavior=hsa` in ngspice's `.spiceinit`, as signoff's own runs have; without it the
+kit's models read wrong (design notes 62).
 
 ## Results
 

@@ -596,3 +596,66 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     nH in place of 8.8 nH gives 6.68 dB of gain (+0.15) and S11 -19.7 dB at tt, but 0.6 dB less rejection,
     which ss_hot (22.0 dB on the schematic Gm) can't spare; LM 8.4 nH with CM 4.0 or 4.3 pF, and CM 4.0 pF
     alone, were in between or worse.
+
+## The drawn Gm in 2.5 um fingers (`layout/lna_gm.py`; `signoff run signoff/lna_gm.toml`, Magic's C-only extraction)
+62. The NMOS gate's 2.17 ohm at the kit's high-resistance corner (note 59) was the 5 um fingers' own poly.
+    Each device is now two rows of 2.5 um fingers sharing their poly, with three gate bars (the middle one
+    with a licon row for each row's fingers), drains at each row's inner end and sources at its outer end, so
+    that drain and source metal never run side by side; both rows' drains go up to one metal 4 sheet over
+    the middle bar, and OUT is a metal 4 link from the NMOS sheet over R_F to the PMOS sheet. 159.6 x 113.9
+    um. From the geometry (typical / high-resistance values, printed by the script, known-answer tests in
+    `tests/test_layout_gm.py`): gate 0.888 / 1.065 ohm (NMOS) and 0.841 / 0.992 ohm (PMOS) against 2 ohm;
+    source straps (metal) 0.099 / 0.169 and 0.090 / 0.144 ohm against 0.2 ohm; a new drain figure, li, mcons,
+    vias and the sheet from each finger's drain to OUT, 0.331 / 0.473 and 0.328 / 0.437 ohm against the 0.5
+    ohm set for it here (0.16 dB of gain for 2.2 ohm, note 59). The licons on the diffusion are the device's
+    own contacts and are not in that figure; the script prints them beside it (0.325 ohm NMOS, 0.714 ohm
+    PMOS at typical values; with minimum strips the PMOS's can't go much under 0.7 ohm). Failures on the
+    way: the first two-row cut put 0.595 ohm in the NMOS drain at the high corner (the sheet spread its
+    current to one end only, through 2 mcons and 2 vias a strip; fix: the sources' via2 and metal 3 only
+    over their outer 0.85 um, a drain zone of 3 mcons and 3 via1); the source strap then read 0.198 ohm at
+    the high corner (two via1 a strip and a 22-cut via3 band; fix: 3 via1 and a 1.2 um band of 33 cuts).
+    The schematic says what is drawn (nf 160 and 240, ad/as/pd/ps from 80 / 120 drain and 82 / 122 source
+    strips); that put RFOUT 206-311 mV off VSW in the gm bench, because the kit bins its models by finger
+    width and lna_dcloop's diode and replica stayed in 5 um fingers (the replica alone changed left the Gm
+    13-26 % short of its current); XMD, XMNR and XMPR are now in 2.5 um fingers too, and RFOUT sits 6.5 /
+    2.6 / -4.7 / 9.7 mV off VSW at tt / ss_hot / ss_cold / ff_cold. The OTA's tail reference XMB now shares
+    XMD's bin and carries 16.0 uA at tt (13.4 uA before; its comment's design value is 20 uA). Hand runs of
+    the gm deck without `set ngbehavior=hsa` read 58-81 mV where signoff's read 206-311 mV: signoff's runs
+    carry that setting in their .spiceinit, and a hand run must too (benches/gm.sp, README).
+    OUT's wiring inside the cell, from the extraction: 192.3 to 150.7 fF, against 100 fF, after three
+    recorded attempts: the two-row device with inner drains, 149.3 fF (not kept: the NMOS drain 0.595 ohm);
+    a longer drain zone with the sources' metal 3 over their outer 0.85 um only, 154.5 fF; the middle bar's
+    metal 2 at its ends only and shorter source metal 2, 150.0 fF, then a taller via3 band and three source
+    via1 for the strap, 150.7 fF. Of it 46.6 fF is to the gates (was 40.0: twice the finger ends and drain
+    stacks) and 104.2 fF to the rails, bodies and IN. Measured and not kept: wider source strips (-0.5 to
+    -0.8 fF a device), the drains collected in metal 3 (+2 fF), metal 4 over the drain zones only (-1.4 fF,
+    too resistive), a narrower link (-0.7 fF). Out of reach with this device: the drain strips' li alone,
+    facing the sources' li, gives 36.3 fF (NMOS) + 58.1 fF (PMOS) = 94.4 fF, so the wiring above them leaves
+    no room under 100 fF; the budget stays open (signoff/pending, gm_out_wiring) with 150.7 fF as its best.
+    IN: 21.2 fF (50 fF). gm_drawn on the extraction, with the schematic's gm in the same decks: 104.09 /
+    95.37 / 116.34 / 115.61 mS against 105.46 / 97.67 / 119.87 / 114.82 mS at tt / ss_hot / ss_cold / ff_cold
+    (-1.30 / -2.36 / -2.94 / +0.69 %, within 3 % but with 0.06 % to spare at ss_cold): of that about -1.2 to
+    -1.4 % is the wiring, the rest the kit's continuous model, which scales a corner's threshold shift with
+    each instance's width (signoff's lna_gm extraction keeps every 2.5 um finger an instance; the schematic's
+    device is one of 400 um).
+
+## The drawn Gm in the LNA (`signoff sim signoff/kulan_notch.toml`, both drawn leaves extracted, no mismatch)
+63. With lna_gm's layout key in the LNA's configuration and the Gm of note 62, the gain fell more than the
+    first cut's 0.65 dB at f_LO 0.9 GHz: tone at tt 6.32 dB (7.15 on the 5 um schematic Gm), and at f_LO 1.0
+    GHz the band bench read 5.38 dB at tt and 5.08 dB at ff_cold against the 5 dB row (6.35 and 6.14 before),
+    S11 -8.6 and -8.3 dB. Two causes: the 2.5 um fingers' model bin gives the Gm 2.7 % (tt) to 5.1 % (ff_cold)
+    less gm at the mirror's current, and the drawn gates carry 0.43 pF to the rails and bodies (most of it
+    the MIM bottom plates), which the couplers bring to RFIN, so the board's match (tuned to RFIN's 5.6 pF)
+    sat low in the band. Fixes, each measured alone at ff_cold, f_LO 1.0 GHz (band bench): lna_dcloop's
+    diode XMD 9.5 um in place of 10 um, 6 % more Gm current, +0.15 dB (9 um: +0.30 dB, but 1.5 mW more at tt
+    against the power row's 2.3 mW of room); the match's LM 8.4 / 8.2 / 8.0 nH in place of 8.8 nH, +0.24 /
+    +0.35 / +0.46 dB, costing rejection at ss_hot (tone bench: 21.66 dB at 8.8 nH, 21.39 at 8.4, 21.08 at
+    8.0). Kept: XMD 9.5 um and LM 8.2 nH, which centres S11 on the band at tt (-10.3 dB at 0.7 GHz, -11.1 dB
+    at 1.0 GHz). Together: gain at f_LO 1.0 GHz 5.88 dB at tt and 5.59 dB at ff_cold (7.14 and 7.06 at 0.7
+    GHz), supply power 58.44 mW at tt, 1.0 GHz (row: 60 mW), rejection 21.16 dB and gain 6.63 dB at ss_hot
+    (f_LO 0.9 GHz); loop_pm 110.6-120.6 degrees, bias_start 2.24-3.08 us, the Gm's gm on the LNA's merged
+    extraction 107.3 / 99.3 / 122.4 / 116.9 mS at tt / ss_hot / ss_cold / ff_cold. Against the schematic Gm
+    with the same XMD (`signoff sim signoff/lna_gm.toml gm` with and without `--schematic`): 108.7 / 100.5 /
+    123.8 / 118.6 mS, so the drawn Gm is -1.3 / -1.2 / -1.2 / -1.4 % off it with its fingers merged, and
+    -1.3 / -2.3 / -2.8 / +0.6 % in lna_gm.toml's own extraction, where every finger is an instance of 2.5 um
+    and the kit's continuous model scales a corner's shift with each instance's width.
