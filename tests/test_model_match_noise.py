@@ -143,8 +143,8 @@ def test_loss_resistors_are_the_bench_q():
     w = 2 * math.pi * 0.9e9
     assert b["rcb"] == near(1 / (w * 100e-12 * 100), 1e-6)       # 0.01768 ohm
     assert b["rcm"] == near(1 / (w * 4.3e-12 * 100), 1e-6)       # 0.4113 ohm
-    assert b["rlm"] == near(w * 8.8e-9 / 30, 1e-6)               # 1.659 ohm
-    assert (b["rs"], b["cb"], b["cm"], b["lm"]) == near((50, 100e-12, 4.3e-12, 8.8e-9), 1e-12)
+    assert b["rlm"] == near(w * 8.2e-9 / 30, 1e-6)               # 1.546 ohm
+    assert (b["rs"], b["cb"], b["cm"], b["lm"]) == near((50, 100e-12, 4.3e-12, 8.2e-9), 1e-12)
 
 
 def test_deck_holds_the_bench_elements():

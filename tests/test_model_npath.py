@@ -226,8 +226,8 @@ def test_available_emf():
 def test_bench_network_values():
     b = lna.bench_network(ROOT)
     assert b["rs"] == 50 and b["rload"] == 50
-    assert b["lm"] == pytest.approx(8.8e-9, rel=1e-9, abs=0) and b["cm"] == pytest.approx(4.3e-12, rel=1e-9, abs=0)
-    assert b["rlm"] == pytest.approx(2 * math.pi * 0.9e9 * 8.8e-9 / 30, rel=1e-6)
+    assert b["lm"] == pytest.approx(8.2e-9, rel=1e-9, abs=0) and b["cm"] == pytest.approx(4.3e-12, rel=1e-9, abs=0)
+    assert b["rlm"] == pytest.approx(2 * math.pi * 0.9e9 * 8.2e-9 / 30, rel=1e-6)
     assert b["rcm"] == pytest.approx(1 / (2 * math.pi * 0.9e9 * 4.3e-12 * 100), rel=1e-6)
     assert b["rcb"] == pytest.approx(1 / (2 * math.pi * 0.9e9 * 100e-12 * 100), rel=1e-6)
     assert b["cpadi"] == pytest.approx(0.3e-12, rel=1e-9, abs=0) and b["cpado"] == pytest.approx(0.2e-12, rel=1e-9, abs=0)

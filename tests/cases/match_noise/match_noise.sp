@@ -18,7 +18,7 @@ RCM   cmr 0 {1/(2*3.14159265*0.9e9*cmatch*100)}
 LM    mnet lmr {lmatch}
 RLM   lmr rfin {2*3.14159265*0.9e9*lmatch/30}
 .param cmatch = 4.3p
-.param lmatch = 8.8n
+.param lmatch = 8.2n
 * the load
 RLD   rfin 0 44 noisy=0
 CLD   rfin 0 5.6p

@@ -15,7 +15,7 @@ against the transistors. The datasheet is `doc/datasheet.md`.
 ## Block diagram
 
 ```
- 50 ohm --[low-pass match: 4.3 pF, 8.8 nH]----- RFIN --+---[ lna_gm: inverter Gm, R_F 444 ohm ]---+-- RFOUT --[DC block]-- 50 ohm
+ 50 ohm --[low-pass match: 4.3 pF, 8.2 nH]----- RFIN --+---[ lna_gm: inverter Gm, R_F 444 ohm ]---+-- RFOUT --[DC block]-- 50 ohm
                                           RB to VSW   |     ^ VGN (IBIAS mirror)  ^ VGP (DC loop)  |
                                                       +--[SW_L k]-- BBLk --C_SH1k (36.4 pF)-- LSHk --(package 396 nH, Q 20)-- VSS
                                                       |              |-- C_Pk (40 pF) -- VSS
@@ -43,7 +43,7 @@ against the transistors. The datasheet is `doc/datasheet.md`.
 
 | pin | what | at the bench |
 |---|---|---|
-| RFIN | RF input; DC at VSW through RB | 50 ohm source through the match (100 pF DC block, 4.3 pF shunt, 8.8 nH series: a low-pass pi with RFIN's own 5.6 pF), 0.3 pF pad |
+| RFIN | RF input; DC at VSW through RB | 50 ohm source through the match (100 pF DC block, 4.3 pF shunt, 8.2 nH series: a low-pass pi with RFIN's own 5.6 pF), 0.3 pF pad |
 | RFOUT | RF output; DC within 100 mV of VSW | 0.2 pF pad, DC block, 50 ohm (the next stage) |
 | CLK2X | clock at 2 f_LO, rail to rail; AC-coupled inside | 50 ps edges behind 100 ohm |
 | IBIAS | bias current into the pin, 200 uA | a current source from the board's VDD with 1 Mohm across it; in the whole-LNA start-up a resistor-referenced PMOS mirror that rises with the supply |
@@ -156,7 +156,7 @@ the Gm's path at f_LO -/+ 40 MHz (design notes 55).
 The LO's emission at RFIN: the rows lo_emission_flo (-57 dBm at f_LO) and lo_emission (-47 dBm at every
 other LO harmonic up to 12.75 GHz) hold the power into the 50 ohm source to the receiver spurious-emission
 limits at the antenna ("3GPP TS 36.101, E-UTRA UE radio transmission and reception", Section 7.9), counting
-no loss between the IP and the antenna. The bench's match is a low-pass pi (4.3 pF shunt, 8.8 nH series to
+no loss between the IP and the antenna. The bench's match is a low-pass pi (4.3 pF shunt, 8.2 nH series to
 RFIN) that sends the switch edges' current at 4 f_LO and above into RFIN's own capacitance (design notes
 50); into the 50 ohm load the 4 f_LO multiples stay at -30 to -36 dBm, for the next stage's filter. At
 f_LO, in band, nothing filters: without mismatch the retimers' data once raced the end of their own

@@ -44,7 +44,7 @@ leakage sits.
 | supplies VDD, VDDLO | 1.71-1.89 V |
 | temperature | -40 to 85 C |
 | IBIAS, VSW | 200 uA, 0.30 V |
-| source and load | 50 ohm; input match off chip: 100 pF DC block, 4.3 pF shunt, 8.8 nH series to RFIN (the bench's low-pass pi) |
+| source and load | 50 ohm; input match off chip: 100 pF DC block, 4.3 pF shunt, 8.2 nH series to RFIN (the bench's low-pass pi) |
 
 The figures below are at the bench of `benches/lna_bench.inc` and `benches/package.inc`: the match above,
 0.3 pF and 0.2 pF pads, a DC block and 50 ohm at RFOUT, 1 nH and 0.3 ohm on each supply pin, VSW 0.30 V
