@@ -283,9 +283,11 @@ or upkeep.
      - high
      - No bench run is added by the emission work: the fix is in lna_logen, and its rows are the tone
        bench's that ran before. The corners' samples stay out of CI (pending lo_emission_mismatch_corners,
-       about 24-60 min of CPU). The drawn Gm's tone run was timed before its key went in: 103.4 s of CPU
-       against 102.7 s with its schematic, side by side (design notes 59), dummies tied and fingers
-       merged. The key is out again after CI voided a tone sample (design notes 60, pending lna_gm_in_lna).
+       about 24-60 min of CPU). The drawn Gm's tone run was timed before its key went in, its fingers
+       merged and dummies tied: the first cut 103.4 s of CPU against 102.7 s with its schematic (design
+       notes 59); the key then came out after CI voided a tone sample on the bench's start (design notes
+       60). With the start solved first (design notes 61) and the Gm of design notes 62-63: 86.8 s
+       against 86.7 s, side by side on an idle machine, and the key is in the LNA's configuration.
      - ``.ci/run`` (its printed CPU and wall; README Run time)
    * - R7-5
      - The drawn Gm's body pin VBN would short to VSS through the substrate.

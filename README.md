@@ -7,8 +7,7 @@ switches move that short to f_LO +/- 40 MHz, so the transmit leakage 40 MHz belo
 RFIN. The design follows "A 0.7 to 1 GHz Switched-LC N-Path LNA Resilient to FDD-LTE Self-Interference at >=
 40 MHz Offset" (Sections II-A to II-C). Every block is a hand-written transistor netlist in `cells/`; the
 switch core `lna_core` and the Gm `lna_gm` are also drawn (`layout/lna_core.py`, `layout/lna_gm.py`); every
-bench that holds lna_core simulates its extraction, and lna_gm is signed off alone on its own (its layout
-key in the LNA's configuration is open, design notes 60). A Python model (`model/`) takes its parameters
+bench that holds either simulates its extraction. A Python model (`model/`) takes its parameters
 from simulations of the blocks at each corner and gives the noise figure, the out-of-band IIP3 and the gain
 against the transistors. The datasheet is `doc/datasheet.md`.
 
@@ -146,8 +145,9 @@ in `doc/datasheet.md` and design notes 47-48 and 54 (the first ran before the lo
 Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch (out of reach inside the
 power row after three recorded attempts, design notes 58; its samples at ss_hot and ff_cold were run once
 and are not in CI, for CPU), the passband's lower edge at ss_hot (-7.5 MHz against a budget of
-+/-8 MHz; no row covers it), the drawn Gm's wiring capacitance on OUT (192 fF against a budget of 100 fF),
-its NMOS gate resistance at the kit's high-resistance corner (2.17 ohm against 2) and its layout key in the LNA's configuration (design notes 59 and 60), a find in the kit's models, and the
++/-8 MHz; no row covers it), the drawn Gm's wiring capacitance on OUT (150.7 fF against a budget of 100 fF,
+out of reach with this device after three recorded attempts: the drain strips' li alone gives 94.4 fF, design
+notes 62), a find in the kit's models, and the
 high-rejection mode, which is not built: the model puts the planned knobs (the Gm's gain, LO overlap, a
 lower VSW) at most 3.8 dB above the default mode's rejection within the 4.2 dB gain drop, far from the
 45 dB aimed at, because C_S (5.5 pF, kept small for the passband) leaves almost no feed-forward to cancel
@@ -265,7 +265,7 @@ What an integrator takes to place the IP, and where each comes from:
 | schematic symbol of the top, pins in the subcircuit's order | `xschem/kulan_notch.sym` | written by hand; `tests/test_xschem_symbol.py` netlists a schematic holding it with xschem and checks the instance line |
 | layout of the switch core and of the Gm | `build/layout/lna_core.gds`, `lna_gm.gds` | `make layout` (`layout/lna_core.py`, `layout/lna_gm.py`); not committed |
 | LEF abstracts of the drawn leaves (size, pins on their own metal, the rest as obstruction) | `build/layout/lna_core.lef`, `lna_gm.lef` | the same scripts, in the same run; signoff's lef check holds each against its layout |
-| extracted netlists (capacitance only) | `build/layout/lna_core.pex.spice` (fingers merged); lna_gm's in `build/signoff/lna_gm/spec/gm/<corner>/cells.spice` | `make layout-pex`; `signoff run signoff/lna_gm.toml` |
+| extracted netlists (capacitance only) | `build/layout/lna_core.pex.spice`, `lna_gm.pex.spice` (fingers merged, dummies tied: what the LNA's benches simulate) | `make layout-pex` (`signoff extract`, then `layout/merge_fingers.py`) |
 
 The other four blocks (lna_logen, lna_dcloop, lna_bbnet, lna_decap) and the top are not drawn; the top keeps
 its estimated wires between blocks (CWRFIN, CWRFOUT, CWLO0-3) until a drawn top replaces them.

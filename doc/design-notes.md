@@ -658,4 +658,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     with the same XMD (`signoff sim signoff/lna_gm.toml gm` with and without `--schematic`): 108.7 / 100.5 /
     123.8 / 118.6 mS, so the drawn Gm is -1.3 / -1.2 / -1.2 / -1.4 % off it with its fingers merged, and
     -1.3 / -2.3 / -2.8 / +0.6 % in lna_gm.toml's own extraction, where every finger is an instance of 2.5 um
-    and the kit's continuous model scales a corner's shift with each instance's width.
+    and the kit's continuous model scales a corner's shift with each instance's width. Since the LNA's gm
+    bench (row gm_budget) now simulates the drawn Gm too, the comparison is a bench of lna_gm.toml of its
+    own: gmviews (`model/gm_views.py`) runs benches/gm.sp on the extraction and on the schematic at each
+    corner, and row gm_drawn_vs_schematic holds their difference within +/-3 % (first run: -1.30 / -2.26 /
+    -2.82 / +0.57 %).
