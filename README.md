@@ -141,11 +141,11 @@ with the supply, the clock running and no `.ic` (`make startup-lna`, schematic o
 within 5 mV in 4.04 us at tt and 3.97 us at ss_cold (design notes 40, which name the cell versions of that
 run: the LO before its duty correction loop); it takes about 77 min of CPU a corner and is not part of CI.
 The VSW sweep, the passband sweep and the crossings are in design notes 37-39; the datasheet's sweeps are
-in `doc/datasheet.md` and design notes 47-48 and 54 (the first ran before the low-pass match of note 50).
+in `doc/datasheet.md` and design notes 47-48, 54 and 63 (the first ran before the low-pass match of note
+50, the last on both drawn leaves).
 Open items are in `signoff/pending`: the LO's emission at f_LO under mismatch (out of reach inside the
 power row after three recorded attempts, design notes 58; its samples at ss_hot and ff_cold were run once
-and are not in CI, for CPU), the passband's lower edge at ss_hot (-7.5 MHz against a budget of
-+/-8 MHz; no row covers it), the drawn Gm's wiring capacitance on OUT (150.7 fF against a budget of 100 fF,
+and are not in CI, for CPU), the drawn Gm's wiring capacitance on OUT (150.7 fF against a budget of 100 fF,
 out of reach with this device after three recorded attempts: the drain strips' li alone gives 94.4 fF, design
 notes 62), a find in the kit's models, and the
 high-rejection mode, which is not built: the model puts the planned knobs (the Gm's gain, LO overlap, a

@@ -116,9 +116,9 @@ GHz; otherwise f_LO is 0.9 GHz. Mismatch runs use the kit's fixed seeds.
 ## Curves
 
 All four come from one run of `make datasheet-sweeps` (23 whole-LNA runs of `signoff sim`, logs in
-`$(OUT)/datasheet/`) on this tree's cells, benches and extracted core, drawn by `make datasheet-plots`
-(`doc/plot_datasheet.py`). Every run held the extracted lna_core with the other blocks (the Gm among
-them) as schematics.
+`$(OUT)/datasheet/`) on this tree's cells, benches and both drawn leaves' extractions, drawn by `make
+datasheet-plots` (`doc/plot_datasheet.py`). Every run held the extracted lna_core and lna_gm with the other
+blocks as schematics.
 `doc/plots/README.md`, written by the generator, lists each plot's run and the figures below.
 
 ### Gain and rejection against the RF offset
@@ -134,24 +134,27 @@ rpkg=1e-3`, as the swc bench does. Rejection at an offset is the gain at +5 MHz 
 
 | figure | tt | ss_hot |
 |---|---|---|
-| switched-LC: gain at +5 MHz | 7.15 dB | 7.19 dB |
-| switched-LC: -3 dB edges | -8.9 / +11.2 MHz | -7.5 / +9.6 MHz |
-| switched-LC: rejection at -40 MHz | 27.31 dB | 21.94 dB |
-| switched-LC: rejection at +40 MHz | 25.00 dB | 23.88 dB |
-| switched-C copy: gain at +5 MHz | 7.15 dB | 7.18 dB |
-| switched-C copy: rejection at -40 MHz | 18.97 dB | 18.97 dB |
-| switched-LC less switched-C at -40 MHz | 8.34 dB | 2.97 dB |
+| switched-LC: gain at +5 MHz | 6.59 dB | 6.64 dB |
+| switched-LC: -3 dB edges | -9.9 / +11.5 MHz | -8.3 / +9.9 MHz |
+| switched-LC: rejection at -40 MHz | 26.20 dB | 21.09 dB |
+| switched-LC: rejection at +40 MHz | 23.95 dB | 22.98 dB |
+| switched-C copy: gain at +5 MHz | 6.61 dB | 6.65 dB |
+| switched-C copy: -3 dB edges | -10.3 / +11.6 MHz | -8.6 / +10.1 MHz |
+| switched-C copy: rejection at -40 MHz | 17.90 dB | 17.88 dB |
+| switched-LC less switched-C at -40 MHz | 8.30 dB | 3.21 dB |
 
-- The passband is nearly the same in both (edges within 0.3 MHz). The notch adds 8.3 dB of rejection at
-  -40 MHz at tt. At ss_hot it is shallower and flat (22.1 dB at -35 MHz, 21.9 dB at -40 MHz) and adds
-  3.0 dB; review finding DR1 names the causes, the switch resistance at 85 C and 1.71 V and the cap-high
+- The passband is nearly the same in both (edges within 0.4 MHz). The notch adds 8.3 dB of rejection at
+  -40 MHz at tt. At ss_hot it is shallower and flat (21.07 dB at -35 MHz, 21.09 dB at -40 MHz) and adds
+  3.2 dB; review finding DR1 names the causes, the switch resistance at 85 C and 1.71 V and the cap-high
   corner, which puts the resonance at 39.7 MHz.
-- The lower -3 dB edge at ss_hot is -7.5 MHz, short of the input node's budget of at least +/-8 MHz
-  (-8.9 MHz on the shunt-L, series-C match); it is read on the 5 MHz grid (6.22 dB at -5 MHz, 2.14 dB at
-  -10 MHz). The gain rows sit at +5 MHz. Open in `signoff/pending` (passband_edge).
-- Past the notch the gain comes back up: at -50 to -60 MHz the switched-LC rejection is 12.0-14.7 dB at tt,
-  below the copy's 22.0-24.2 dB. The protection is a notch around f_LO +/- 40 MHz, not a wider stop band.
-- The tt rejection at -40 MHz (27.31 dB, -50 dBm tones) agrees with the tone bench's 27.30 dB (-40 dBm).
+- The lower -3 dB edge at ss_hot is -8.3 MHz, inside the input node's budget of at least +/-8 MHz; it is
+  read on the 5 MHz grid against the gain at +5 MHz (6.64 dB; 6.15 dB at -5 MHz, 2.38 dB at -10 MHz). On
+  the schematic Gm with the 8.8 nH match it read -7.5 MHz (7.19 dB at +5 MHz, 6.22 at -5, 2.14 at -10): the
+  drawn Gm and the re-tuned match (design notes 63) flatten the response about f_LO by lowering the gain
+  at +5 MHz more than beside it. The gain rows sit at +5 MHz.
+- Past the notch the gain comes back up: at -50 to -60 MHz the switched-LC rejection is 11.6-14.1 dB at tt,
+  below the copy's 20.9-23.1 dB. The protection is a notch around f_LO +/- 40 MHz, not a wider stop band.
+- The tt rejection at -40 MHz (26.20 dB, -50 dBm tones) agrees with the tone bench's 26.24 dB (-40 dBm).
 
 ### Gain and rejection against f_LO
 
@@ -162,15 +165,15 @@ f_LO - 40 MHz, tt and ss_hot.
 
 | f_LO | gain at +5 MHz, tt / ss_hot | rejection at -40 MHz, tt / ss_hot | S11, tt / ss_hot |
 |---|---|---|---|
-| 0.70 GHz | 7.73 / 7.52 dB | 27.27 / 22.00 dB | -11.91 / -9.54 dB |
-| 0.85 GHz | 7.40 / 7.36 dB | 27.22 / 21.97 dB | -22.62 / -16.02 dB |
-| 1.00 GHz | 6.35 / 6.51 dB | 27.34 / 21.89 dB | -9.96 / -10.00 dB |
+| 0.70 GHz | 7.14 / 6.93 dB | 26.46 / 21.38 dB | -10.34 / -8.43 dB |
+| 0.85 GHz | 6.82 / 6.78 dB | 26.20 / 21.16 dB | -17.90 / -13.43 dB |
+| 1.00 GHz | 5.88 / 6.09 dB | 26.24 / 21.06 dB | -11.14 / -10.85 dB |
 
-- Gain falls about 1.0-1.4 dB from 0.7 to 1.0 GHz. Rejection is flat over the band (27.2-27.3 dB at tt,
-  21.9-22.0 dB at ss_hot).
-- The low-pass pi match centres on 0.85 GHz; S11 is -9.5 dB or better over the band at both corners,
-  so the upper band edge of the shunt-L, series-C match (-7.29 dB at 1.0 GHz, ss_hot) is mended. With the
-  drawn Gm's extraction in place of its schematic S11 would read -8.6 dB at 1.0 GHz (design notes 59).
+- Gain falls about 0.8-1.3 dB from 0.7 to 1.0 GHz. Rejection is flat over the band (26.2-26.5 dB at tt,
+  21.1-21.4 dB at ss_hot).
+- The low-pass pi match (LM 8.2 nH) centres on 0.9 GHz at tt; S11 is -10.3 dB or better over the band at
+  tt and -8.4 dB or better at ss_hot, whose worst is now the band's low end (0.7 GHz). With the 8.8 nH of
+  the schematic Gm the drawn Gm's gate capacitance left S11 at -8.6 dB at 1.0 GHz (design notes 63).
 
 ### LO emission at RFIN
 
@@ -183,9 +186,9 @@ between the IP and the antenna: -57 dBm below 1 GHz and -47 dBm above.
 
 | f_LO | at f_LO, tt / ss_hot | worst other harmonic, tt / ss_hot |
 |---|---|---|
-| 0.70 GHz | -88.12 / -93.15 dBm | -55.54 / -52.13 dBm |
-| 0.85 GHz | -89.20 / -89.08 dBm | -56.08 / -54.45 dBm |
-| 1.00 GHz | -88.24 / -72.36 dBm | -58.14 / -54.61 dBm |
+| 0.70 GHz | -89.06 / -93.14 dBm | -55.83 / -52.35 dBm |
+| 0.85 GHz | -90.17 / -89.37 dBm | -56.79 / -53.98 dBm |
+| 1.00 GHz | -89.37 / -72.96 dBm | -58.32 / -54.10 dBm |
 
 - Each hand-over from one path to the next draws about 40 fC from RFIN. The four hand-overs are alike,
   so the current sits at 4 f_LO and its multiples; the even-against-odd difference of the CLK and CLKB
@@ -201,20 +204,21 @@ between the IP and the antenna: -57 dBm below 1 GHz and -47 dBm above.
 
 ## Power split
 
-The band bench at f_LO 1.0 GHz, tt, from `make datasheet-sweeps` (extracted lna_core). `measure.band`
+The band bench at f_LO 1.0 GHz, tt, from `make datasheet-sweeps` (extracted lna_core and lna_gm). `measure.band`
 splits the deck's power_mw by pin from the deck's own measures (mean current of each board supply over
 100-300 ns, times the board voltage):
 
 | supply pin | what it feeds | power |
 |---|---|---|
-| VDD | Gm and its bias loop | 12.84 mW |
-| VDDLO | LO generator and the last buffers | 44.25 mW |
-| total | the row power (<= 60 mW) | 57.08 mW |
+| VDD | Gm and its bias loop | 14.21 mW |
+| VDDLO | LO generator and the last buffers | 44.23 mW |
+| total | the row power (<= 60 mW) | 58.44 mW |
 
-The LO side (the generator and the last buffers that switch the gates of SW_L and SW_R at f_LO) takes 77 %
+The LO side (the generator and the last buffers that switch the gates of SW_L and SW_R at f_LO) takes 76 %
 of the supply power. Review finding DR4 (`doc/design_review.rst`) is this budget: its fix, the last buffers'
-pfets at 3.75 times their nfet (design notes 34), keeps the total at 57.08 mW; the retimers' data delays of
-design notes 57 add about 0.3 mW.
+pfets at 3.75 times their nfet (design notes 34), keeps the total under 60 mW; the retimers' data delays of
+design notes 57 add about 0.3 mW, and VDD's 14.21 mW (12.84 mW before the Gm was drawn) carries the Gm's
+extra current from its 2.5 um fingers' model bin and from XMD at 9.5 um (design notes 62-63).
 
 ## Layout
 
@@ -228,18 +232,20 @@ decks, LVS matched, core_skew 0.110 / 0.131 / 0.179 / 0.075 ps at tt / ss_hot / 
 
 ![lna_gm layout](layout_lna_gm.png)
 
-The drawn Gm `lna_gm` (`layout/lna_gm.py`, plotted by `make layout-png`): 159.6 x 113.0 um. The NMOS (400/0.2
-um, 80 fingers) sits in a p-well inside deep n-well, tapped to VBN, the deep n-well on VDD through an n-well
-ring; the PMOS (600/0.15 um, 120 fingers) in its n-well on VBP; gates strapped from both ends; the 15 MIM
-units of the gate couplers above, their top plates (metal 4) on IN, their bottom plates on the gates; R_F
-and the gate resistors in poly with shorted dummies. From the drawn geometry (printed by the script): gate
-resistance 1.89 / 1.70 ohm (NMOS / PMOS, budget 2 ohm) with the kit's typical sheet and contact values, 2.17 /
-1.94 ohm with its high-resistance corner's (the NMOS over the budget, open), source straps 0.071 / 0.048 ohm
-(0.2 ohm; 0.121 / 0.082 at the high corner). Wiring
-capacitance inside the cell: IN 21 fF (budget 50 fF), OUT 192 fF (budget 100 fF, open: design notes 59).
-In the whole LNA the drawn Gm cost 0.65 dB of gain at tt against its schematic (scratch runs, design notes
-59), and its layout key is not in the LNA's configuration yet (design notes 60): every figure above
-simulates the extracted lna_core with the other blocks, the Gm among them, as schematics.
+The drawn Gm `lna_gm` (`layout/lna_gm.py`, plotted by `make layout-png`): 159.6 x 113.9 um. The NMOS (400/0.2
+um, 160 fingers of 2.5 um in two rows) sits in a p-well inside deep n-well, tapped to VBN, the deep n-well on
+VDD through an n-well ring; the PMOS (600/0.15 um, 240 fingers of 2.5 um in two rows) in its n-well on VBP;
+each device's three gate bars strap every finger from both ends, the drains meet in a metal 4 sheet over
+the middle bar and OUT links the two sheets; the 15 MIM units of the gate couplers above, their top plates
+(metal 4) on IN, their bottom plates on the gates; R_F and the gate resistors in poly with shorted dummies.
+From the drawn geometry (printed by the script, with the kit's typical / high-resistance values): gate
+resistance 0.888 / 1.065 ohm (NMOS) and 0.841 / 0.992 ohm (PMOS), budget 2 ohm; source straps 0.099 /
+0.169 and 0.090 / 0.144 ohm (0.2 ohm); drain wiring 0.331 / 0.473 and 0.328 / 0.437 ohm (0.5 ohm). Wiring
+capacitance inside the cell, from Magic's extraction: IN 21.2 fF (budget 50 fF), OUT 150.7 fF (budget 100
+fF, out of reach with this device: the drain strips' li alone gives 94.4 fF; open, design notes 62). Every
+whole-LNA figure above simulates the extractions of both drawn leaves, lna_core and lna_gm, fingers merged;
+against the Gm's schematic the drawn Gm reads 0.6-0.7 dB less gain at f_LO 0.9 GHz, tt (6.60 against 7.28
+dB side by side, design notes 63), most of it its gates' capacitance at RFIN.
 
 Views for integration (README, Views): the subcircuits in `cells/`, the symbol `xschem/kulan_notch.sym`,
 and from `make layout` the GDS and LEF abstract of each drawn leaf.
@@ -251,7 +257,7 @@ at the corner: the switch core and the baseband network alone, the Gm on its bia
 waveforms at f_LO 0.9 GHz. The `model` bench runs these simulations, evaluates the model and, in the same
 run, simulates the whole LNA on transistors with the tone bench's deck (`benches/tone.sp`). The table comes
 from that bench in the CI run above (`python3 doc/model_table.py build/signoff/kulan_notch`).
-The transistor lines are the extracted lna_core with the other blocks as schematics; the model lines take
+The transistor lines are the extracted lna_core and lna_gm with the other blocks as schematics; the model lines take
 their parameters from the same netlists.
 
 | figure | unit | tt | ss_hot | ss_cold | ff_cold |

@@ -662,4 +662,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     bench (row gm_budget) now simulates the drawn Gm too, the comparison is a bench of lna_gm.toml of its
     own: gmviews (`model/gm_views.py`) runs benches/gm.sp on the extraction and on the schematic at each
     corner, and row gm_drawn_vs_schematic holds their difference within +/-3 % (first run: -1.30 / -2.26 /
-    -2.82 / +0.57 %).
+    -2.82 / +0.57 %). The datasheet's sweeps on both drawn leaves (`make datasheet-sweeps`, XMD 9.5 um, LM
+    8.2 nH): gain at +5 MHz 6.59 / 6.64 dB and rejection at -40 MHz 26.20 / 21.09 dB at tt / ss_hot, the
+    lower -3 dB edge at ss_hot -8.3 MHz (inside the +/-8 MHz budget; -7.5 MHz on the schematic Gm with 8.8
+    nH, so passband_edge is off the pending list), S11 -10.3 dB or better over the band at tt and -8.4 dB
+    at ss_hot, 0.7 GHz, the band's worst now.
