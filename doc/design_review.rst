@@ -39,9 +39,9 @@ or upkeep.
      - LO power outgrows its budget once the switches grow.
      - medium
      - Last buffers sized per switch, their pfets 3.75 times the nfet (design notes 34); the power row holds
-       at 1.0 GHz on the extracted core.
+       at 1.0 GHz on both drawn leaves' extractions.
      - ``band`` at 1.0 GHz, tt (row power), which also prints the split by pin (power_gm_mw, power_lo_mw);
-       the datasheet's power split (``make datasheet-sweeps``: 12.84 mW on VDD, 43.87 mW on VDDLO)
+       the datasheet's power split (``make datasheet-sweeps``: 14.21 mW on VDD, 44.23 mW on VDDLO)
    * - DR5
      - Duty and skew fail before any mismatch when a pulse's two edges come from different latches.
      - high
