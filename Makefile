@@ -1,5 +1,5 @@
 # kulan-notch: the main job, the tests and sign-off.
-#   make demo                      the tone bench at tt on the extracted core: gain, rejection and S11 of the whole LNA
+#   make demo                      the tone bench at tt on the drawn leaves' extractions: gain, rejection and S11 of the whole LNA
 #   make test                      unit tests of measure/, model/ and doc/, and signoff run on every configuration in signoff/
 #   make sim BENCH=lo CORNER=tt    one bench at one corner while designing (no mismatch samples)
 #   make signoff                   signoff run on every configuration in signoff/
@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: demo test unit sim signoff layout layout-pex layout-png clean
 
 demo: layout-pex
-	@echo "tone bench, tt, extracted core: f_LO 0.9 GHz, -40 dBm tones at f_LO+5 MHz (905 MHz) and f_LO-40 MHz (860 MHz)"
+	@echo "tone bench, tt, extracted lna_core and lna_gm: f_LO 0.9 GHz, -40 dBm tones at f_LO+5 MHz (905 MHz) and f_LO-40 MHz (860 MHz)"
 	$(SIGNOFF) sim signoff/kulan_notch.toml tone --corner tt --samples 0 --out build/demo
 
 unit:

@@ -272,7 +272,7 @@ its estimated wires between blocks (CWRFIN, CWRFOUT, CWLO0-3) until a drawn top 
 
 ## Commands
 
-Set up and run the main job (the tone bench at the typical corner on the extracted core: gain, rejection
+Set up and run the main job (the tone bench at the typical corner on the drawn leaves' extractions: gain, rejection
 and S11 of the whole LNA):
 
     python3 -m pip install -r requirements.txt && make demo
