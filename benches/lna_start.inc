@@ -1,7 +1,7 @@
 * The settled start of the RF decks (tone, band, block, swc, the passband sweep): .control lines, included
 * before a deck's first run. An operating point is solved first and its RFIN and RFOUT become the start of
 * the transient (vst_in, vst_out in lna_settled.inc's .ic), so that each mismatch sample starts from its
-* own offset, the main Gm's current against its replica's times R_F + RB, instead of VSW. Later runs of the
+* own offset (the main Gm's current against its replica's, through R_F and RB) instead of VSW. Later runs of the
 * same deck (after its own alterparam and reset) keep these values: the blocker and the switched-C copy
 * move no DC.
 op

@@ -35,8 +35,9 @@ XCC  OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 XRGN VGN GNR VSS sky130_fd_pr__res_high_po w=1 l=15
 XRGP VGP GPR VSS sky130_fd_pr__res_high_po w=1 l=15
 * 1/10 rather than 1/40: the replica's mismatch times the main pair's output resistance moves RFOUT, and
-* at 1/40 one of 8 samples put RFOUT 85 mV off VSW. In the Gm's 2.5 um fingers: 5 um fingers against the
-* Gm's 2.5 um put RFOUT 58-81 mV off VSW over the corners
+* at 1/40 one of 8 samples put RFOUT 85 mV off VSW. In the Gm's 2.5 um fingers: in 5 um fingers against the
+* Gm's 2.5 um (the kit bins its models by finger width) the replica and XMD put RFOUT 206-311 mV off VSW
+* over the corners (design notes 62)
 XMNR REP GNR VSS VBN sky130_fd_pr__nfet_01v8 w=40 l=0.2 nf=16 ad=6.525 as=6.525 pd=50.22 ps=50.22
 XMPR REP GPR VDD VBP sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=24 ad=9.425 as=9.425 pd=72.54 ps=72.54
 XRL REP VSW VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ ~10x the main output's DC load (R_F + RB)
