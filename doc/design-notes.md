@@ -667,3 +667,12 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     lower -3 dB edge at ss_hot -8.3 MHz (inside the +/-8 MHz budget; -7.5 MHz on the schematic Gm with 8.8
     nH, so passband_edge is off the pending list), S11 -10.3 dB or better over the band at tt and -8.4 dB
     at ss_hot, 0.7 GHz, the band's worst now.
+64. The CI run of 712699c (both drawn leaves in the LNA's configuration) ended SIGNOFF FAIL on one item:
+    the planted fault gm_rf_tenth sized R_F 40 um wide in cells/lna_gm.spice only, and with the Gm drawn
+    signoff found build/layout/lna_gm.pex.spice no extraction of the patched cell (XRF 40 um in the
+    schematic, 4 um in the layout) and gave nf_tt no value. Every row and the other faults held: spec
+    OPEN on lo_emission_flo_mismatch alone (-54.97 dBm in sample 3), lna_core and lna_gm SIGNOFF PASS.
+    Fix: the patch makes the same slip in both views (layout/lna_gm.py's RES and the schematic), so LVS of
+    the faulty Gm still matches (run on a copy), and the fault rebuilds the copy with `make layout-pex`.
+    On that copy the model bench at tt reads NF 9.73 dB against nf_tt's 8 dB; R_F is 44.7 ohm there
+    against 444.1 ohm (a .op of the two resistors at tt).
