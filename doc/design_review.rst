@@ -260,7 +260,8 @@ or upkeep.
        (-48.07 dBm); equal, simultaneous edges raise the sensitivity 18 %; twice the NAND and first taper,
        -56.11 dBm at 59.62 mW of the 60 mW row and lo_duty_spread_sys missed at ss_cold; charge
        cancellation about 4.5 mW; a loop pairing 0 with 2 and 1 with 3 needs four controls held to about
-       0.01 % of duty. None kept; the row stays pending with -52.50 dBm (3 of 8), out of reach as analysed.
+       0.01 % of duty. None kept; the row stays pending, out of reach as analysed: -52.50 dBm (3 of 8) on the
+       schematic Gm, -54.97 dBm (2 of 8) on both drawn leaves with the settled start (design notes 61-63).
      - ``tone`` at every corner (row lo_emission_flo) and its 8 samples at tt (lo_emission_flo_mismatch,
        pending); ``band`` (row power); the lo circuit and tone runs of design notes 57 and 58
    * - R7-2

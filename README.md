@@ -66,52 +66,52 @@ kit's models read wrong (design notes 62).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 16e2021,
+Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 25745a6,
 which holds this commit's cells, layouts, benches, model and configurations (the commit after it changes
 only the documents). It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`,
 `signoff/lna_core.toml` and `signoff/lna_gm.toml` side by side. It ended **SIGNOFF PASS** for lna_core and
-lna_gm and **SIGNOFF OPEN** for kulan_notch: every row of the specification is met at every corner, and one
-project row is open, lo_emission_flo_mismatch (the LO's power at f_LO into the source over the 8 mismatch
-samples at tt, -52.50 dBm in the worst against -57 dBm), which is in `signoff/pending`, out of reach inside
-the power row after three recorded attempts (design notes 57 and 58). The table was generated from that
-run's `build/signoff/kulan_notch/spec/values.csv` by `python3 doc/results_table.py
-build/signoff/kulan_notch`. The column "lna_core / lna_gm" says which view of each drawn leaf the row's
-bench simulated, read from the netlists that signoff wrote for that run: `extracted` is Magic's capacitance-
-only extraction of the drawn cell (fingers merged, `make layout-pex`), `schematic` its transistor netlist,
-`none` a bench without it; every other block is its transistor schematic. The LNA's benches hold the
-extracted core and the Gm's schematic: the Gm's layout key is open (design notes 60). The model's rows (nf,
-oob_iip3, model_agreement, nf_tt) come from the `model` bench, whose block simulations and tone transient
-hold the same netlists. Where a row has an `at` sweep, the values are at f_LO = 0.7 / 1.0 GHz; mismatch runs
-use the kit's fixed seeds; the project's own rows (gm_budget to nf_tt) keep design-review findings as rows,
+lna_gm and **SIGNOFF OPEN** for kulan_notch: every row of the specification is met at every corner but one,
+lo_emission_flo_mismatch (the LO's power at f_LO into the source over the 8 mismatch samples at tt,
+-54.97 dBm in the worst against -57 dBm), which is in `signoff/pending`, out of reach inside the power
+row after three recorded attempts (design notes 57 and 58; 2 of the 8 samples are above the limit). The table was generated from that run's
+`build/signoff/kulan_notch/spec/values.csv` by `python3 doc/results_table.py build/signoff/kulan_notch`. The
+column "lna_core / lna_gm" says which view of each drawn leaf the row's bench simulated, read from the
+netlists that signoff wrote for that run: `extracted` is Magic's capacitance-only extraction of the drawn
+cell (fingers merged, `make layout-pex`), `schematic` its transistor netlist, `none` a bench without it;
+every other block is its transistor schematic. The LNA's benches hold both drawn leaves as their extractions,
+lna_core and lna_gm (design notes 61-63). The model's rows (nf, oob_iip3,
+model_agreement, nf_tt) come from the `model` bench, whose block simulations and tone transient hold the
+same netlists. Where a row has an `at` sweep, the values are at f_LO = 0.7 / 1.0 GHz; mismatch runs use
+the kit's fixed seeds; the project's own rows (gm_budget to nf_tt) keep design-review findings as rows,
 and nf_tt is the row of the model's planted fault.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core / lna_gm | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_gain | tone.gain_db | >= 5 dB | 7.153 |  |  |  |  | extracted / schematic | met |
-| function_rejection | tone.rej_db | >= 20 dB | 27.3 |  |  |  |  | extracted / schematic | met |
-| gain_0p9 | tone.gain_db | >= 5 dB | 7.153 | 7.185 | 8.359 | 6.993 |  | extracted / schematic | met |
-| gain_band | band.gain_db | >= 5 dB | 7.728 / 6.347 | 7.515 / 6.516 | 8.841 / 7.588 | 7.741 / 6.14 |  | extracted / schematic | met |
-| rejection | tone.rej_db | >= 20 dB | 27.3 | 22.01 | 24.32 | 26.08 |  | extracted / schematic | met |
-| lc_advantage | swc.advantage_db | >= 3 dB | 8.317 |  |  |  |  | extracted / schematic | met |
-| blocker | block.gain_drop_db | <= 1 dB | 0.05713 | 0.1194 | 0.06256 | 0.06255 |  | extracted / schematic | met |
-| s11 | tone.s11_db | <= -8 dB | -18.37 | -16.11 | -16.4 | -16.24 |  | extracted / schematic | met |
-| nf | model.nf_db | <= 8 dB | 4.657 | 4.53 | 4.094 | 4.46 |  | extracted / schematic | met |
-| power | band.power_mw | <= 60 mW | 57.08 |  |  |  |  | extracted / schematic | met |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.01 | 27.89 | 28.72 | 28.44 |  | extracted / schematic | met |
-| model_agreement | model.gain_error_db | <= 1 dB | 0.05371 | 0.03451 | 0.07521 | 0.1483 |  | extracted / schematic | met |
+| function_gain | tone.gain_db | >= 5 dB | 6.599 |  |  |  |  | extracted / extracted | met |
+| function_rejection | tone.rej_db | >= 20 dB | 26.24 |  |  |  |  | extracted / extracted | met |
+| gain_0p9 | tone.gain_db | >= 5 dB | 6.599 | 6.634 | 7.8 | 6.371 |  | extracted / extracted | met |
+| gain_band | band.gain_db | >= 5 dB | 7.138 / 5.885 | 6.933 / 6.09 | 8.266 / 7.13 | 7.056 / 5.591 |  | extracted / extracted | met |
+| rejection | tone.rej_db | >= 20 dB | 26.24 | 21.16 | 23.53 | 25.2 |  | extracted / extracted | met |
+| lc_advantage | swc.advantage_db | >= 3 dB | 8.315 |  |  |  |  | extracted / extracted | met |
+| blocker | block.gain_drop_db | <= 1 dB | 0.04738 | 0.09578 | 0.04685 | 0.05811 |  | extracted / extracted | met |
+| s11 | tone.s11_db | <= -8 dB | -18.41 | -14.63 | -15.64 | -19.27 |  | extracted / extracted | met |
+| nf | model.nf_db | <= 8 dB | 4.812 | 4.667 | 4.233 | 4.724 |  | extracted / extracted | met |
+| power | band.power_mw | <= 60 mW | 58.44 |  |  |  |  | extracted / extracted | met |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.37 | 27.8 | 28.86 | 28.88 |  | extracted / extracted | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.002546 | 0.007572 | 0.07336 | 0.06956 |  | extracted / extracted | met |
 | duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.09987..0.5065 (30 samples) | extracted / none | met |
 | skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.5713..1.886 (30 samples) | extracted / none | met |
-| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 27.18..27.48 (8 samples) | extracted / schematic | met |
-| loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none / schematic | met |
-| bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none / schematic | met |
+| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 25.7..26.5 (8 samples) | extracted / extracted | met |
+| loop_pm | loop.pm_deg | >= 45 deg | 118 | 116.4 | 110.6 | 120.6 |  | none / extracted | met |
+| bias_start | startup.settle_us | <= 20 us | 2.736 | 3.08 | 2.844 | 2.237 |  | none / extracted | met |
 | lo_start | lo.start_ns | <= 20 ns | 11.14 | 13.94 | 12.68 | 7.815 |  | extracted / none | met |
-| gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none / schematic | met |
-| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.503 | 1.37 | -1.163 | 6.036 |  | extracted / schematic | met |
-| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -5.225..9.426 (8 samples) | extracted / schematic | met |
-| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -86.2 | -84.06 | -85.7 | -85.09 |  | extracted / schematic | met |
-| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -56.9 | -54.61 | -56.76 | -61.47 |  | extracted / schematic | met |
-| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -70.61..-52.5 (8 samples) | extracted / schematic | missed at tt mismatch |
-| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -58.64..-53.31 (8 samples) | extracted / schematic | met |
+| gm_budget | gm.gm_ms | >= 90 mS | 107.3 | 99.35 | 122.4 | 116.9 |  | none / extracted | met |
+| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 6.935 | 2.659 | -4.56 | 10.48 |  | extracted / extracted | met |
+| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -17.31..44.81 (8 samples) | extracted / extracted | met |
+| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -86.41 | -84.6 | -85.7 | -85.02 |  | extracted / extracted | met |
+| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -57.57 | -54.13 | -56.41 | -60.84 |  | extracted / extracted | met |
+| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -70..-54.97 (8 samples) | extracted / extracted | missed at tt mismatch |
+| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -58.39..-53.72 (8 samples) | extracted / extracted | met |
 | clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted / none | met |
 | clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted / none | met |
 | clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted / none | met |
@@ -121,17 +121,19 @@ and nf_tt is the row of the model's planted fault.
 | lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3867 | 0.6082 | 0.4932 | 0.6965 |  | extracted / none | met |
 | lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.08324..0.9163 (30 samples) | extracted / none | met |
 | lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.6878..2.158 (30 samples) | extracted / none | met |
-| nf_tt | model.nf_db | <= 8 dB | 4.657 |  |  |  |  | extracted / schematic | met |
+| nf_tt | model.nf_db | <= 8 dB | 4.812 |  |  |  |  | extracted / extracted | met |
 
 The drawn core (`signoff/lna_core.toml`, SIGNOFF PASS): 117.4 x 70.0 um, DRC clean in KLayout's and Magic's
-decks, LVS matched, its LEF abstract held against the layout by the lef check, core_skew 0.110 / 0.131 /
-0.179 / 0.075 ps at tt / ss_hot / ss_cold / ff_cold (limit 5 ps). The drawn Gm (`signoff/lna_gm.toml`,
-SIGNOFF PASS): 159.6 x 113.0 um, DRC clean in both decks, LVS matched, lef check passed; gm_drawn on its
-extraction 107.3 / 97.8 / 119.4 / 120.9 mS at tt / ss_hot / ss_cold / ff_cold (limit 90 mS), against the
-schematic Gm's 108.4 / 99.4 / 121.6 / 121.0 mS in the same run (row gm_budget): -1.1 / -1.5 / -1.8 / -0.1 %.
-Every planted fault is caught: core_buffer_wrong_lo and layout_gate_strap by LVS (lna_core.toml),
-layout_rf_half (R_F drawn at half its length) by LVS (lna_gm.toml), logic_retime_wrong_phase by lo_skew_sys,
-and gm_rf_tenth (R_F drawn 40 um wide, a tenth of its value) by the model's NF row nf_tt (kulan_notch.toml).
+decks, LVS matched, its LEF abstract held against the layout by the lef check, core_skew 0.110 / 0.131 / 0.179 / 0.075
+ps at tt / ss_hot / ss_cold / ff_cold (limit 5 ps). The drawn Gm (`signoff/lna_gm.toml`, SIGNOFF PASS): 159.6 x
+113.9 um, DRC clean in both decks, LVS matched, lef check passed; gm_drawn on its extraction 107.3 / 98.3 / 120.3 / 119.3 mS
+at tt / ss_hot / ss_cold / ff_cold (limit 90 mS). The same Gm in the LNA's configuration, its fingers merged (row
+gm_budget): 107.3 / 99.3 / 122.4 / 116.9 mS. Against the schematic Gm in the same run (108.7 / 100.5 / 123.8 / 118.6 mS, lna_gm.toml's gmviews bench):
+row gm_drawn_vs_schematic -1.30 / -2.26 / -2.82 / +0.57 % (limit +/-3 %; each 2.5 um finger an instance), and
+-1.3 / -1.2 / -1.2 / -1.4 % with the fingers merged as the LNA simulates them (design notes 63). Every planted fault is
+caught: core_buffer_wrong_lo and layout_gate_strap by LVS (lna_core.toml), layout_rf_half (R_F drawn at half its
+length) by LVS (lna_gm.toml), logic_retime_wrong_phase by lo_skew_sys, and gm_rf_tenth (R_F sized 40 um wide
+in the Gm's schematic and layout alike, a tenth of its value) by the model's NF row nf_tt (kulan_notch.toml).
 
 ![lna_core layout](doc/layout_lna_core.png)
 
@@ -166,39 +168,40 @@ input-bank edge (design notes 58).
 
 ### Run time
 
-This `.ci/run` took 778 s (13.0 min) of wall time and 83.9 min of CPU (83.0 min user and 0.8 min system for
-its children, as `times` printed) on this 8-core machine, within CI's 30 min and 180 min; the unit tests ran
-for 94 s beside the sign-off runs. Earlier runs of this kind took 653-1505 s and 68.8-169.7 min for 115
-bench runs: the time of one run moves by a factor of about 2.5 between runs on machines of this kind. At 2.5
-times this run's CPU the total would be about 210 min, over the 180 min: an estimate from one slow run, not
-a measurement, and a risk this run does not show. This run adds lna_gm's configuration (four gm runs, its
-DRC, LVS and extraction) and the work of design notes 57 adds no bench run; the drawn Gm's tone run, timed
-before its key went into the LNA's configuration, took 103.4 s of CPU against 102.7 s on its schematic
-(design notes 59; the key is open, design notes 60). The table below was generated from this run's folders
-by `python3 doc/run_time_table.py build/signoff/kulan_notch build/signoff/lna_core build/signoff/lna_gm`:
-each bench run's time from its start to its last file. A run is one ngspice thread (the model bench runs
-two), but eight ran at once on eight cores, so these times add up to more than the CPU total; signoff's own
-DRC, LVS and extraction are not in it. `make hr-study` and `make datasheet-sweeps` run outside CI and add
-nothing here.
+This `.ci/run` took 734 s (12.2 min) of wall time and 77.4 min of CPU (76.5 min user and 0.8 min system
+for its children, as `times` printed) on this 8-core machine, within CI's 30 min and 180 min; the unit
+tests ran for 82 s beside the sign-off runs. Earlier runs of this kind took 653-1505 s and 68.8-169.7 min
+of CPU: the time of one run moves by a factor of about 2.5 between runs on machines of this kind. At 2.5
+times this run's CPU the total would be about 194 min, over the 180 min: an estimate from one slow run, not a
+measurement. Every whole-LNA run now holds the drawn Gm's extraction (fingers merged, dummies tied, `make
+layout-pex`) and starts from an operating point solved first (design notes 61). One tone run at tt, timed
+side by side on an idle machine before this run: 86.8 s of CPU on the drawn Gm against 86.7 s on its
+schematic (both with that start and the cells of design notes 63). The table below was generated from this run's
+folders by `python3 doc/run_time_table.py build/signoff/kulan_notch build/signoff/lna_core
+build/signoff/lna_gm`: each bench run's time from its start to its last file. A run is one ngspice thread (the
+model bench runs two), but eight ran at once on eight cores, so these times add up to more than the CPU
+total; signoff's own DRC, LVS and extraction are not in it. `make hr-study` and `make datasheet-sweeps` run
+outside CI and add nothing here.
 
 | configuration | bench | runs | minutes a run (mean) | minutes in all |
 |---|---|---|---|---|
-| kulan_notch | tone | 12 | 1.97 | 23.6 |
-| kulan_notch | band | 8 | 2.17 | 17.4 |
-| kulan_notch | block | 4 | 3.22 | 12.9 |
-| kulan_notch | lo | 34 | 0.24 | 8.3 |
-| lna_core | core | 4 | 1.89 | 7.5 |
-| kulan_notch | model | 4 | 1.72 | 6.9 |
+| kulan_notch | tone | 12 | 1.75 | 21.0 |
+| kulan_notch | band | 8 | 1.69 | 13.5 |
+| kulan_notch | block | 4 | 3.07 | 12.3 |
+| kulan_notch | lo | 34 | 0.27 | 9.1 |
+| lna_core | core | 4 | 1.63 | 6.5 |
+| kulan_notch | model | 4 | 1.62 | 6.5 |
 | kulan_notch | lo_mm | 30 | 0.15 | 4.5 |
-| kulan_notch | swc | 1 | 3.34 | 3.3 |
-| kulan_notch | lo_stop | 1 | 2.36 | 2.4 |
+| kulan_notch | swc | 1 | 2.95 | 2.9 |
+| kulan_notch | lo_stop | 1 | 2.45 | 2.4 |
 | kulan_notch, fault logic_retime_wrong_phase | lo | 4 | 0.48 | 1.9 |
-| kulan_notch, fault gm_rf_tenth | model | 1 | 1.51 | 1.5 |
-| lna_gm | gm | 4 | 0.02 | 0.1 |
-| kulan_notch | startup | 4 | 0.01 | 0.0 |
+| kulan_notch, fault gm_rf_tenth | model | 1 | 1.34 | 1.3 |
+| lna_gm | gmviews | 4 | 0.07 | 0.3 |
+| lna_gm | gm | 4 | 0.06 | 0.2 |
+| kulan_notch | startup | 4 | 0.01 | 0.1 |
 | kulan_notch | loop | 4 | 0.01 | 0.0 |
-| kulan_notch | gm | 4 | 0.00 | 0.0 |
-| all | | 119 | | 90.4 |
+| kulan_notch | gm | 4 | 0.01 | 0.0 |
+| all | | 123 | | 82.6 |
 
 Where the CPU went before, and the cuts, each held against the deck it replaced (design notes 52): the
 whole-LNA decks start the LO in order from design values with the tones, run 300 ns instead of 400 ns and

@@ -61,40 +61,40 @@ behind 1 ohm, CLK2X with 50 ps edges behind 100 ohm. Corners of the locked limit
 
 From the CI run that the README's Results section describes (`.ci/run` on a clean clone: `signoff run` on
 `signoff/kulan_notch.toml`, `signoff/lna_core.toml` and `signoff/lna_gm.toml`: SIGNOFF PASS for lna_core and
-lna_gm, SIGNOFF OPEN for kulan_notch with one open project row, lo_emission_flo_mismatch), as the README's table
-gives them. Every whole-LNA row ran Magic's capacitance-only extraction of the drawn lna_core with every
-other block, the Gm among them, as its transistor schematic; the column "lna_core / lna_gm" says so. The
+lna_gm, SIGNOFF OPEN for kulan_notch with one open row, lo_emission_flo_mismatch), as the README's table
+gives them. Every whole-LNA row ran Magic's capacitance-only extraction of both drawn leaves, lna_core and
+lna_gm, with every other block as its transistor schematic; the column "lna_core / lna_gm" says so. The
 rows nf, oob_iip3 and model_agreement come from the model bench (see Model below). Gain is from the
 available source voltage to the 50 ohm load. Where a row has an `at` sweep, the values are at f_LO 0.7 / 1.0
 GHz; otherwise f_LO is 0.9 GHz. Mismatch runs use the kit's fixed seeds.
 
 | row | figure | limit | tt | ss_hot | ss_cold | ff_cold | mismatch (fixed seeds) | lna_core / lna_gm | status |
 |---|---|---|---|---|---|---|---|---|---|
-| function_gain | tone.gain_db | >= 5 dB | 7.153 |  |  |  |  | extracted / schematic | met |
-| function_rejection | tone.rej_db | >= 20 dB | 27.3 |  |  |  |  | extracted / schematic | met |
-| gain_0p9 | tone.gain_db | >= 5 dB | 7.153 | 7.185 | 8.359 | 6.993 |  | extracted / schematic | met |
-| gain_band | band.gain_db | >= 5 dB | 7.728 / 6.347 | 7.515 / 6.516 | 8.841 / 7.588 | 7.741 / 6.14 |  | extracted / schematic | met |
-| rejection | tone.rej_db | >= 20 dB | 27.3 | 22.01 | 24.32 | 26.08 |  | extracted / schematic | met |
-| lc_advantage | swc.advantage_db | >= 3 dB | 8.317 |  |  |  |  | extracted / schematic | met |
-| blocker | block.gain_drop_db | <= 1 dB | 0.05713 | 0.1194 | 0.06256 | 0.06255 |  | extracted / schematic | met |
-| s11 | tone.s11_db | <= -8 dB | -18.37 | -16.11 | -16.4 | -16.24 |  | extracted / schematic | met |
-| nf | model.nf_db | <= 8 dB | 4.657 | 4.53 | 4.094 | 4.46 |  | extracted / schematic | met |
-| power | band.power_mw | <= 60 mW | 57.08 |  |  |  |  | extracted / schematic | met |
-| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.01 | 27.89 | 28.72 | 28.44 |  | extracted / schematic | met |
-| model_agreement | model.gain_error_db | <= 1 dB | 0.05371 | 0.03451 | 0.07521 | 0.1483 |  | extracted / schematic | met |
+| function_gain | tone.gain_db | >= 5 dB | 6.599 |  |  |  |  | extracted / extracted | met |
+| function_rejection | tone.rej_db | >= 20 dB | 26.24 |  |  |  |  | extracted / extracted | met |
+| gain_0p9 | tone.gain_db | >= 5 dB | 6.599 | 6.634 | 7.8 | 6.371 |  | extracted / extracted | met |
+| gain_band | band.gain_db | >= 5 dB | 7.138 / 5.885 | 6.933 / 6.09 | 8.266 / 7.13 | 7.056 / 5.591 |  | extracted / extracted | met |
+| rejection | tone.rej_db | >= 20 dB | 26.24 | 21.16 | 23.53 | 25.2 |  | extracted / extracted | met |
+| lc_advantage | swc.advantage_db | >= 3 dB | 8.315 |  |  |  |  | extracted / extracted | met |
+| blocker | block.gain_drop_db | <= 1 dB | 0.04738 | 0.09578 | 0.04685 | 0.05811 |  | extracted / extracted | met |
+| s11 | tone.s11_db | <= -8 dB | -18.41 | -14.63 | -15.64 | -19.27 |  | extracted / extracted | met |
+| nf | model.nf_db | <= 8 dB | 4.812 | 4.667 | 4.233 | 4.724 |  | extracted / extracted | met |
+| power | band.power_mw | <= 60 mW | 58.44 |  |  |  |  | extracted / extracted | met |
+| oob_iip3 | model.oob_iip3_dbm | >= 15 dBm | 30.37 | 27.8 | 28.86 | 28.88 |  | extracted / extracted | met |
+| model_agreement | model.gain_error_db | <= 1 dB | 0.002546 | 0.007572 | 0.07336 | 0.06956 |  | extracted / extracted | met |
 | duty_spread | lo.duty_spread_pct | <= 1 % |  |  |  |  | 0.09987..0.5065 (30 samples) | extracted / none | met |
 | skew | lo.skew_ps | <= 5 ps |  |  |  |  | 0.5713..1.886 (30 samples) | extracted / none | met |
-| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 27.18..27.48 (8 samples) | extracted / schematic | met |
-| loop_pm | loop.pm_deg | >= 45 deg | 126.5 | 123.2 | 123.1 | 130.7 |  | none / schematic | met |
-| bias_start | startup.settle_us | <= 20 us | 2.772 | 3.041 | 3.065 | 2.362 |  | none / schematic | met |
+| rejection_mismatch | tone.rej_db | >= 20 dB |  |  |  |  | 25.7..26.5 (8 samples) | extracted / extracted | met |
+| loop_pm | loop.pm_deg | >= 45 deg | 118 | 116.4 | 110.6 | 120.6 |  | none / extracted | met |
+| bias_start | startup.settle_us | <= 20 us | 2.736 | 3.08 | 2.844 | 2.237 |  | none / extracted | met |
 | lo_start | lo.start_ns | <= 20 ns | 11.14 | 13.94 | 12.68 | 7.815 |  | extracted / none | met |
-| gm_budget | gm.gm_ms | >= 90 mS | 108.4 | 99.36 | 121.6 | 121 |  | none / schematic | met |
-| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 3.503 | 1.37 | -1.163 | 6.036 |  | extracted / schematic | met |
-| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -5.225..9.426 (8 samples) | extracted / schematic | met |
-| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -86.2 | -84.06 | -85.7 | -85.09 |  | extracted / schematic | met |
-| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -56.9 | -54.61 | -56.76 | -61.47 |  | extracted / schematic | met |
-| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -70.61..-52.5 (8 samples) | extracted / schematic | missed at tt mismatch |
-| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -58.64..-53.31 (8 samples) | extracted / schematic | met |
+| gm_budget | gm.gm_ms | >= 90 mS | 107.3 | 99.35 | 122.4 | 116.9 |  | none / extracted | met |
+| dc_out | tone.dc_out_mv | >= -100 and <= 100 mV | 6.935 | 2.659 | -4.56 | 10.48 |  | extracted / extracted | met |
+| dc_out_mismatch | tone.dc_out_mv | >= -100 and <= 100 mV |  |  |  |  | -17.31..44.81 (8 samples) | extracted / extracted | met |
+| lo_emission_flo | tone.lo_emission_flo_dbm | <= -57 dBm | -86.41 | -84.6 | -85.7 | -85.02 |  | extracted / extracted | met |
+| lo_emission | tone.lo_emission_dbm | <= -47 dBm | -57.57 | -54.13 | -56.41 | -60.84 |  | extracted / extracted | met |
+| lo_emission_flo_mismatch | tone.lo_emission_flo_dbm | <= -57 dBm |  |  |  |  | -70..-54.97 (8 samples) | extracted / extracted | missed at tt mismatch |
+| lo_emission_mismatch | tone.lo_emission_dbm | <= -47 dBm |  |  |  |  | -58.39..-53.72 (8 samples) | extracted / extracted | met |
 | clock_stop_rails | lo_stop.stop_hi_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted / none | met |
 | clock_stop_rails_low | lo_stop.stop_lo_gate_max_mv | <= 50 mV |  | 0.01186 |  |  |  | extracted / none | met |
 | clock_stop_current | lo_stop.stop_hi_ma | <= 17 mA |  | 0.3602 |  |  |  | extracted / none | met |
@@ -104,7 +104,7 @@ GHz; otherwise f_LO is 0.9 GHz. Mismatch runs use the kit's fixed seeds.
 | lo_skew_sys | lo.skew_ps | <= 2.5 ps | 0.3867 | 0.6082 | 0.4932 | 0.6965 |  | extracted / none | met |
 | lo_duty_spread_mm_ss_cold | lo_mm.duty_spread_pct | <= 1 % |  |  |  |  | 0.08324..0.9163 (30 samples) | extracted / none | met |
 | lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.6878..2.158 (30 samples) | extracted / none | met |
-| nf_tt | model.nf_db | <= 8 dB | 4.657 |  |  |  |  | extracted / schematic | met |
+| nf_tt | model.nf_db | <= 8 dB | 4.812 |  |  |  |  | extracted / extracted | met |
 
 - rejection is the gain at f_LO + 5 MHz less the gain at f_LO - 40 MHz (two -40 dBm tones); blocker is the
   in-band gain drop under a -5 dBm tone at f_LO - 40 MHz.
@@ -197,7 +197,7 @@ between the IP and the antenna: -57 dBm below 1 GHz and -47 dBm above.
 - At f_LO, which lies in the band, the nominal figure is small since the retimers' data no longer race the
   ends of their own pulses (design notes 57); it rises toward 1.0 GHz at ss_hot, where the data come
   close to the next pulse's start. Mismatch between the paths' edges sets the emission at f_LO: over the
-  tone bench's 8 mismatch samples it reaches about -53 dBm, above -57 dBm; this row is open, out of reach
+  tone bench's 8 mismatch samples it reaches -54.97 dBm (2 of 8 above -57 dBm); this row is open, out of reach
   inside the power row (design notes 58).
 - Into the 50 ohm load at RFOUT, the 4 f_LO multiples stay at -30 to -36 dBm; the next stage's input
   filter must take them.
@@ -262,26 +262,26 @@ their parameters from the same netlists.
 
 | figure | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at f_LO+5 MHz, model | dB | 7.206 | 7.22 | 8.434 | 7.141 |
-| gain at f_LO+5 MHz, transistors | dB | 7.153 | 7.185 | 8.359 | 6.993 |
-| model less transistors (row model_agreement, absolute) | dB | 0.05371 | 0.03451 | 0.07521 | 0.1483 |
-| gain at f_LO-40 MHz, model | dB | -19.18 | -15.06 | -16.25 | -18.25 |
-| gain at f_LO-40 MHz, transistors | dB | -20.15 | -14.82 | -15.96 | -19.09 |
-| rejection, model | dB | 26.38 | 22.28 | 24.68 | 25.4 |
-| rejection, transistors | dB | 27.3 | 22.01 | 24.32 | 26.08 |
-| S11 at f_LO+5 MHz, model | dB | -18.26 | -14.73 | -15.81 | -17.89 |
-| S11 at f_LO+5 MHz, transistors | dB | -18.37 | -16.11 | -16.4 | -16.24 |
-| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.657 | 4.53 | 4.094 | 4.46 |
-| OOB IIP3, tones at f_LO-40 and -85 MHz, model | dBm | 30.01 | 27.89 | 28.72 | 28.44 |
-| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.0156 | 0.0276 | 0.02341 | 0.01956 |
-| rejection without C_P, model | dB | 17.71 | 15.99 | 17.11 | 18.47 |
-| output noise from the source at f_LO+5 MHz | % | 34.22 | 35.24 | 38.96 | 35.81 |
-| ... from the source at the other sidebands | % | 0.03347 | 0.03274 | 0.03675 | 0.03585 |
-| ... from the Gm (drain and gate bias) | % | 37.48 | 38.59 | 33.54 | 36.65 |
-| ... from R_F | % | 8.357 | 7.31 | 7.972 | 10.23 |
-| ... from SW_L | % | 15.47 | 14.15 | 14.69 | 12.78 |
-| ... from SW_R | % | 0.7475 | 0.9009 | 0.5989 | 0.6023 |
-| ... from the match's losses | % | 3.416 | 3.516 | 3.888 | 3.575 |
+| gain at f_LO+5 MHz, model | dB | 6.596 | 6.627 | 7.874 | 6.441 |
+| gain at f_LO+5 MHz, transistors | dB | 6.599 | 6.634 | 7.8 | 6.371 |
+| model less transistors (row model_agreement, absolute) | dB | 0.002546 | 0.007572 | 0.07336 | 0.06956 |
+| gain at f_LO-40 MHz, model | dB | -18.78 | -14.79 | -15.91 | -17.95 |
+| gain at f_LO-40 MHz, transistors | dB | -19.64 | -14.53 | -15.73 | -18.83 |
+| rejection, model | dB | 25.38 | 21.41 | 23.78 | 24.39 |
+| rejection, transistors | dB | 26.24 | 21.16 | 23.53 | 25.2 |
+| S11 at f_LO+5 MHz, model | dB | -17.49 | -13.37 | -14.8 | -20.51 |
+| S11 at f_LO+5 MHz, transistors | dB | -18.41 | -14.63 | -15.64 | -19.27 |
+| NF at f_LO+5 MHz, model (.noise estimate) | dB | 4.812 | 4.667 | 4.233 | 4.724 |
+| OOB IIP3, tones at f_LO-40 and -85 MHz, model | dBm | 30.37 | 27.8 | 28.86 | 28.88 |
+| gain drop under a -5 dBm blocker at f_LO-40 MHz, model | dB | 0.01287 | 0.02516 | 0.02015 | 0.01607 |
+| rejection without C_P, model | dB | 16.84 | 15.22 | 16.31 | 17.48 |
+| output noise from the source at f_LO+5 MHz | % | 33.02 | 34.14 | 37.73 | 33.69 |
+| ... from the source at the other sidebands | % | 0.03124 | 0.03066 | 0.03445 | 0.0326 |
+| ... from the Gm (drain and gate bias) | % | 41.52 | 42.01 | 37.45 | 42.17 |
+| ... from R_F | % | 7.293 | 6.397 | 6.898 | 8.755 |
+| ... from SW_L | % | 13.88 | 12.95 | 13.34 | 11.11 |
+| ... from SW_R | % | 0.936 | 1.049 | 0.737 | 0.8128 |
+| ... from the match's losses | % | 3.1 | 3.203 | 3.541 | 3.163 |
 | Z_RF of the input bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 2.178 | 2.942 | 2.319 | 2.832 |
 | Z_RF of the output bank at f_LO-40 MHz, magnitude (4-path sum) | ohm | 7.135 | 7.675 | 6.202 | 7.592 |
 | SW_L on-resistance | ohm | 1.444 | 2.074 | 1.376 | 0.9954 |
