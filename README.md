@@ -177,8 +177,9 @@ measurement. Every whole-LNA run now holds the drawn Gm's extraction (fingers me
 layout-pex`) and starts from an operating point solved first (design notes 61). One tone run at tt, timed
 side by side on an idle machine before this run: 86.8 s of CPU on the drawn Gm against 86.7 s on its
 schematic (both with that start and the cells of design notes 63). Against the CI run of 16e2021 (schematic
-Gm, start at VSW) a tone run here took 1.75 min on the mean (1.97 then) and a band run 1.69 min (2.17): the
-settled start leaves the solver less to follow in the first 100 ns. The table below was generated from this run's
+Gm, start at VSW) a tone run here took 1.75 min on the mean (1.97 then) and a band run 1.69 min (2.17); runs
+side by side (design notes 61) put the start's own effect within the 5 % that such runs differ by, so most
+of that difference is the machine's, not a measured gain. The table below was generated from this run's
 folders by `python3 doc/run_time_table.py build/signoff/kulan_notch build/signoff/lna_core
 build/signoff/lna_gm`: each bench run's time from its start to its last file. A run is one ngspice thread (the
 model bench runs two), but eight ran at once on eight cores, so these times add up to more than the CPU
