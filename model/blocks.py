@@ -164,10 +164,12 @@ class Corner:
         self.vdd = _env_number(env, "SIGNOFF_VDD")
         self.temp = _env_number(env, "SIGNOFF_TEMP")
 
-    def simulate(self, deck, block, outputs, params=None, devices=None):
-        """Run benches/model/<deck>.sp in <dir>/<block>/; returns (folder, log, temperature in C)."""
-        source = DECKS / f"{deck}.sp"
-        text = prepare_deck(source.read_text(), self.header, self.netlist, DECKS, params, devices)
+    def simulate(self, deck, block, outputs, params=None, devices=None, source=None, netlist=None):
+        """Run benches/model/<deck>.sp (or the deck at `source`, on `netlist` in place of the corner's) in
+        <dir>/<block>/; returns (folder, log, temperature in C)."""
+        source = DECKS / f"{deck}.sp" if source is None else Path(source)
+        netlist = self.netlist if netlist is None else Path(netlist)
+        text = prepare_deck(source.read_text(), self.header, netlist, source.parent, params, devices)
         folder = self.dir / block
         log = run(text, folder, deck, outputs)
         temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)}

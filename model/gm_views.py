@@ -2,19 +2,18 @@
 
 benches/gm.sp runs twice in $SIGNOFF_DIR: drawn/ on the netlist that signoff gives, whose lna_gm is the
 drawn cell's extraction, and schematic/ on the same netlist with lna_gm's subcircuit taken from
-cells/lna_gm.spice. The leaves that the deck includes and the netlist lacks (lna_dcloop, lna_decap) come
-from cells/ in both runs. Prints
+cells/lna_gm.spice, each through Corner.simulate (model/blocks.py). The leaves that the netlist lacks (the
+deck's lna_dcloop and lna_decap among them) come from cells/ in both runs. Prints
   gm_drawn_ms, gm_schematic_ms   each run's gm_ms (benches/gm.sp: |i_sc / v(RFIN)| at 0.9 GHz), in mS
   gm_error_pct                   100 (gm_drawn / gm_schematic - 1), in %
-Exits 1 when a run fails, prints no gm_ms or runs at another temperature than the corner's, or when the
-netlist's lna_gm is the schematic itself (nothing would be compared).
+Exits 1 when a run fails, prints no gm_ms or runs at another temperature than the corner's (Corner.simulate's
+check), or when the netlist's lna_gm is the schematic itself (nothing would be compared).
 """
 import math
 import re
 import sys
-from pathlib import Path
 
-from .blocks import LEAVES, ROOT, BlockError, Corner, prepare_deck, run
+from .blocks import LEAVES, ROOT, BlockError, Corner
 
 CELL = "lna_gm"
 DECK = ROOT / "benches" / "gm.sp"
@@ -54,19 +53,7 @@ def same_cell(a, b):
     return lines(a) == lines(b)
 
 
-def deck_leaves(deck_text):
-    """The leaf cells that a deck includes (`.include .../<leaf>.spice`), in order."""
-    found = []
-    for line in deck_text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            stem = Path(words[1].strip("'\"")).stem
-            if stem in LEAVES and stem not in found:
-                found.append(stem)
-    return found
-
-
-def with_leaves(netlist_text, leaves, cells=ROOT / "cells"):
+def with_leaves(netlist_text, leaves=LEAVES, cells=ROOT / "cells"):
     """netlist_text with the schematic of each of `leaves` that it does not define appended."""
     out = netlist_text.rstrip("\n") + "\n"
     for leaf in leaves:
@@ -95,34 +82,20 @@ def error_pct(drawn, schematic):
     return 100.0 * (drawn / schematic - 1.0)
 
 
-def check_temperature(log, temp):
-    """Raise unless the log ran one analysis temperature, the corner's (when the corner gives one)."""
-    temps = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
-    if len(temps) != 1:
-        raise BlockError(f"{len(temps)} analysis temperatures in the log, one needed")
-    if temp is not None and abs(temps.pop() - temp) > 1e-6:
-        raise BlockError(f"simulated at another temperature than the corner's {temp} C")
-
-
 def main():
     try:
         corner = Corner()
-        deck = DECK.read_text()
         netlist = corner.netlist.read_text()
         schematic = (ROOT / "cells" / f"{CELL}.spice").read_text()
         if same_cell(subckt(netlist, CELL), subckt(schematic, CELL)):
             raise BlockError(f"the netlist's {CELL} is its schematic, not the drawn cell's extraction")
-        leaves = [leaf for leaf in deck_leaves(deck) if leaf != CELL]
-        views = {"drawn": with_leaves(netlist, leaves),
-                 "schematic": with_leaves(swap_subckt(netlist, CELL, schematic), leaves)}
+        views = {"drawn": with_leaves(netlist), "schematic": with_leaves(swap_subckt(netlist, CELL, schematic))}
         gm = {}
         for view, text in views.items():
-            folder = corner.dir / view
-            folder.mkdir(parents=True, exist_ok=True)
-            cells = folder / "cells.spice"
+            cells = corner.dir / view / "cells.spice"
+            cells.parent.mkdir(parents=True, exist_ok=True)
             cells.write_text(text)
-            log = run(prepare_deck(deck, corner.header, cells, DECK.parent), folder, "gm")
-            check_temperature(log, corner.temp)
+            _, log, _ = corner.simulate("gm", view, (), source=DECK, netlist=cells)
             gm[view] = gm_of(log)
     except (BlockError, OSError) as err:
         print(f"model.gm_views: {err}", file=sys.stderr)

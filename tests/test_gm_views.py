@@ -1,6 +1,7 @@
 """model.gm_views: the drawn Gm against its schematic (subcircuit swap, leaves, gm_ms parsing, error sign)."""
 import pytest
 
+from model import blocks
 from model import gm_views as gv
 from model.blocks import BlockError
 
@@ -51,12 +52,6 @@ def test_same_cell_ignores_comments_and_spacing_only():
     assert not gv.same_cell(gv.subckt(NETLIST, "lna_gm"), sch)
 
 
-def test_deck_leaves_in_order_without_repeats():
-    deck = (".lib x tt\n.include ../cells/lna_gm.spice\n.include ../cells/lna_dcloop.spice\n"
-            ".include package.inc\n.include '../cells/lna_decap.spice'\n.include ../cells/lna_gm.spice\n")
-    assert gv.deck_leaves(deck) == ["lna_gm", "lna_dcloop", "lna_decap"]
-
-
 def test_with_leaves_appends_only_missing_cells(tmp_path):
     (tmp_path / "lna_dcloop.spice").write_text(".subckt lna_dcloop A\n.ends\n")
     (tmp_path / "lna_core.spice").write_text(".subckt lna_core X\n* the schematic\n.ends\n")
@@ -92,16 +87,30 @@ def test_error_sign_and_size():
     assert gv.error_pct(104.09, 105.46) == pytest.approx(-1.2991, rel=1e-4, abs=0)
 
 
-def test_temperature_check():
-    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27\nDoing analysis at TEMP = -40.000000 and TNOM = 27\n"
-    gv.check_temperature(log, -40.0)
-    gv.check_temperature(log, None)
-    with pytest.raises(BlockError, match="another temperature"):
-        gv.check_temperature(log, 27.0)
-    with pytest.raises(BlockError, match="0 analysis temperatures"):
-        gv.check_temperature("no analysis\n", 27.0)
+def test_simulate_checks_the_temperature(tmp_path, monkeypatch):
+    # Corner.simulate, which gm_views runs each view through, holds the log to the corner's temperature
+    (tmp_path / "h.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "deck.sp").write_text("title\n.lib x tt\n.include ../cells/lna_gm.spice\n.end\n")
+    corner = blocks.Corner({"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
+                            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_TEMP": "-40"})
+    logs = {"at the corner": "Doing analysis at TEMP = -40.000000 and TNOM = 27\ngm_ms = 107.3\n",
+            "another": "Doing analysis at TEMP = 27.000000 and TNOM = 27\n",
+            "two": "Doing analysis at TEMP = -40.0 and TNOM = 27\nDoing analysis at TEMP = 27.0 and TNOM = 27\n"}
+    seen = {}
+    def fake_run(text, folder, name, outputs=()):
+        seen["text"] = text
+        return logs[seen["which"]]
+    monkeypatch.setattr(blocks, "run", fake_run)
+    seen["which"] = "at the corner"
+    _, log, temp = corner.simulate("gm", "drawn", (), source=tmp_path / "deck.sp", netlist=tmp_path / "other.spice")
+    assert temp == -40.0 and gv.gm_of(log) == pytest.approx(107.3, rel=1e-12, abs=0)
+    assert f".include {tmp_path / 'other.spice'}" in seen["text"] and "n.spice" not in seen["text"]
+    seen["which"] = "another"
+    with pytest.raises(BlockError, match="the corner is at -40"):
+        corner.simulate("gm", "drawn", (), source=tmp_path / "deck.sp")
+    seen["which"] = "two"
     with pytest.raises(BlockError, match="2 analysis temperatures"):
-        gv.check_temperature(log + "Doing analysis at TEMP = 27.0 and TNOM = 27\n", 27.0)
+        corner.simulate("gm", "drawn", (), source=tmp_path / "deck.sp")
 
 
 def test_main_fails_outside_signoff(monkeypatch, capsys):
