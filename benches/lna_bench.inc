@@ -11,8 +11,8 @@
 * RF sources start at trf, with the LO, which lna_settled.inc starts in order; each deck's window begins
 * 100 ns after the tones (100-300 ns). From the settled start (lna_start.inc) the LO's start still moves
 * the bias a little (the baseband capacitors settle to the switches' running offset through RFIN and the
-* Gm): drift 1.0-1.4 mV at tt over the tone bench's 8 samples, 2.7 mV with the blocker at ss_cold,
-* within DR6's 5 mV (design notes 61)
+* Gm): in the CI run of 25745a6, 0.87-1.15 mV at tt over the tone bench's 8 samples and 3.47 mV at most over
+* every RF run (the blocker at ss_hot), within DR6's 5 mV (design notes 61)
 .param trf = 0
 * VSW from a reference buffer (1 ohm); the pin must be driven from a low impedance, because RB returns
 * the Gm's DC current into it while the replica loop takes it as its reference

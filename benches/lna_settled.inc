@@ -9,8 +9,8 @@ RIB    vddb   ibias 1meg
 * RB times the baseband capacitance is microseconds, so the transient starts from a settled bias: RFIN and the
 * input-side baseband nodes BBLk at vst_in, RFOUT and the output-side BBRk at vst_out, LSHk at 0. The deck's
 * .control sets vst_in and vst_out to RFIN's and RFOUT's DC in an operating point solved just before
-* (lna_start.inc), which holds the sample's own offset: 35 mV in tone sample 7 at tt on the drawn Gm, where a
-* start at VSW left RFOUT still rising by 4 mV through the window (design notes 61). The operating point is
+* (lna_start.inc), which holds the sample's own offset: 35 mV in tone sample 7 at tt on the first cut of the
+* drawn Gm, where a start at VSW left RFOUT still rising by 4 mV through the window (design notes 61). The operating point is
 * not itself the start: solved with the LO at rest, it leaves the off paths' baseband nodes at 0.12 V, which
 * the AC-coupled Gm gates turned into a 10 mV dip at RFOUT that was still settling in the window.
 .param vst_in = {vswv}

@@ -7,11 +7,11 @@
 .subckt lna_dcloop_bias IBIAS VGN VPB VBN VBP VDD VSS
 XRI IBIAS VGN VSS sky130_fd_pr__res_high_po w=2 l=1.85 $ ~500 ohm: keeps the pin's wire off VGN
 * 1/42 of the Gm NMOS; about 10 um rather than 5 um because its mismatch sets the Gm current (sigma 6.6 % at
-* 5 um); in fingers near the Gm's 2.5 um, since the kit's models differ by finger width (at 5 um the Gm drew
-* 2-4 % less); 9.5 rather than 10 um gives the Gm 6 % more current, for the gm that the drawn Gm's fingers
-* and wiring take (design notes 63)
+* 5 um); in fingers near the Gm's 2.5 um, since the kit's models differ by finger width (in 5 um fingers the
+* Gm drew 13-26 % less current over the corners); 9.5 rather than 10 um gives the Gm 6 % more current, for
+* the gm that the drawn Gm's fingers and wiring take (design notes 63). It carries IBIAS, 201 uA at tt.
 XMD VGN VGN VSS VBN sky130_fd_pr__nfet_01v8 w=9.5 l=0.2 nf=4 ad=2.066 as=2.066 pd=15.99 ps=15.99
-XMB VPB VGN VSS VBN sky130_fd_pr__nfet_01v8 w=1 l=0.2 nf=1 ad=0.435 as=0.435 pd=3.87 ps=3.87 $ 20 uA OTA tail reference
+XMB VPB VGN VSS VBN sky130_fd_pr__nfet_01v8 w=1 l=0.2 nf=1 ad=0.435 as=0.435 pd=3.87 ps=3.87 $ OTA tail reference: 16.9 uA at tt (not XMD's 1/9.5: a 1 um finger sits in another model bin)
 XMPB VPB VPB VDD VBP sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=4.35 as=4.35 pd=31.74 ps=31.74
 .ends lna_dcloop_bias
 

@@ -583,7 +583,10 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     every run. Without mismatch the window's dc_out read 3.50 mV, about half of the settled 7.40 mV. Fix:
     an operating point solved first (the LO at rest) gives RFIN's and RFOUT's DC, and the deck's .control
     sets the start to them (op, alterparam vst_in and vst_out, reset, then the run; signoff keeps a sample's
-    mismatch across reset). In sample 7 on the drawn Gm the operating point reads RFIN 335.2 mV and RFOUT
+    mismatch across reset). These runs hold the first cut of the drawn Gm (note 59) and the 8.8 nH match;
+    the CI run of 25745a6 (the Gm of note 62, the cells of note 63) reads drift 0.87-1.15 mV over the 8
+    samples at tt and 3.47 mV at most over every RF run (block with the blocker, ss_hot), against 3.7 mV at
+    most before. In sample 7 on that first cut the operating point reads RFIN 335.2 mV and RFOUT
     336.7 mV; from there the window reads dc_out 37.47 mV with drift 1.00 mV (was 15.3 mV and 5.68 mV, still
     rising), and without mismatch 7.38 mV with 1.16 mV (was 3.43 and 1.86 mV). The 8 samples at tt on the
     drawn Gm: drift 1.00-1.35 mV, dc_out -20.9 to 37.5 mV (inside the rows' +/-100 mV; the old start read
@@ -632,7 +635,8 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     too resistive), a narrower link (-0.7 fF). Out of reach with this device: the drain strips' li alone,
     facing the sources' li, gives 36.3 fF (NMOS) + 58.1 fF (PMOS) = 94.4 fF, so the wiring above them leaves
     no room under 100 fF; the budget stays open (signoff/pending, gm_out_wiring) with 150.7 fF as its best.
-    IN: 21.2 fF (50 fF). gm_drawn on the extraction, with the schematic's gm in the same decks: 104.09 /
+    IN: 21.2 fF (50 fF). gm_drawn on the extraction (XMD at 10 um, before note 63), with the schematic's gm
+    in the same decks: 104.09 /
     95.37 / 116.34 / 115.61 mS against 105.46 / 97.67 / 119.87 / 114.82 mS at tt / ss_hot / ss_cold / ff_cold
     (-1.30 / -2.36 / -2.94 / +0.69 %, within 3 % but with 0.06 % to spare at ss_cold): of that about -1.2 to
     -1.4 % is the wiring, the rest the kit's continuous model, which scales a corner's threshold shift with
