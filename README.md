@@ -66,7 +66,7 @@ kit's models read wrong (design notes 62).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 25745a6,
+Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 81e9747,
 which holds this commit's cells, layouts, benches, model and configurations (the commit after it changes
 only the documents). It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`,
 `signoff/lna_core.toml` and `signoff/lna_gm.toml` side by side. It ended **SIGNOFF PASS** for lna_core and
@@ -168,16 +168,16 @@ input-bank edge (design notes 58).
 
 ### Run time
 
-This `.ci/run` took 734 s (12.2 min) of wall time and 77.4 min of CPU (76.5 min user and 0.8 min system
+This `.ci/run` took 710 s (11.8 min) of wall time and 73.6 min of CPU (72.8 min user and 0.8 min system
 for its children, as `times` printed) on this 8-core machine, within CI's 30 min and 180 min; the unit
-tests ran for 82 s beside the sign-off runs. Earlier runs of this kind took 653-1505 s and 68.8-169.7 min
+tests ran for 84 s beside the sign-off runs. Earlier runs of this kind took 653-1505 s and 68.8-169.7 min
 of CPU: the time of one run moves by a factor of about 2.5 between runs on machines of this kind. At 2.5
-times this run's CPU the total would be about 194 min, over the 180 min: an estimate from one slow run, not a
+times this run's CPU the total would be about 184 min, over the 180 min: an estimate from one slow run, not a
 measurement. Every whole-LNA run now holds the drawn Gm's extraction (fingers merged, dummies tied, `make
 layout-pex`) and starts from an operating point solved first (design notes 61). One tone run at tt, timed
 side by side on an idle machine before this run: 86.8 s of CPU on the drawn Gm against 86.7 s on its
 schematic (both with that start and the cells of design notes 63). Against the CI run of 16e2021 (schematic
-Gm, start at VSW) a tone run here took 1.75 min on the mean (1.97 then) and a band run 1.69 min (2.17); runs
+Gm, start at VSW) a tone run here took 1.61 min on the mean (1.97 then) and a band run 1.68 min (2.17); runs
 side by side (design notes 61) put the start's own effect within the 5 % that such runs differ by, so most
 of that difference is the machine's, not a measured gain. The table below was generated from this run's
 folders by `python3 doc/run_time_table.py build/signoff/kulan_notch build/signoff/lna_core
@@ -188,23 +188,23 @@ outside CI and add nothing here.
 
 | configuration | bench | runs | minutes a run (mean) | minutes in all |
 |---|---|---|---|---|
-| kulan_notch | tone | 12 | 1.75 | 21.0 |
-| kulan_notch | band | 8 | 1.69 | 13.5 |
-| kulan_notch | block | 4 | 3.07 | 12.3 |
-| kulan_notch | lo | 34 | 0.27 | 9.1 |
-| lna_core | core | 4 | 1.63 | 6.5 |
-| kulan_notch | model | 4 | 1.62 | 6.5 |
+| kulan_notch | tone | 12 | 1.61 | 19.3 |
+| kulan_notch | band | 8 | 1.68 | 13.5 |
+| kulan_notch | block | 4 | 2.87 | 11.5 |
+| kulan_notch | lo | 34 | 0.23 | 7.8 |
+| lna_core | core | 4 | 1.58 | 6.3 |
+| kulan_notch | model | 4 | 1.47 | 5.9 |
 | kulan_notch | lo_mm | 30 | 0.15 | 4.5 |
-| kulan_notch | swc | 1 | 2.95 | 2.9 |
-| kulan_notch | lo_stop | 1 | 2.45 | 2.4 |
-| kulan_notch, fault logic_retime_wrong_phase | lo | 4 | 0.48 | 1.9 |
-| kulan_notch, fault gm_rf_tenth | model | 1 | 1.34 | 1.3 |
-| lna_gm | gmviews | 4 | 0.07 | 0.3 |
+| kulan_notch | swc | 1 | 2.87 | 2.9 |
+| kulan_notch | lo_stop | 1 | 2.44 | 2.4 |
+| kulan_notch, fault logic_retime_wrong_phase | lo | 4 | 0.56 | 2.2 |
+| kulan_notch, fault gm_rf_tenth | model | 1 | 1.44 | 1.4 |
+| lna_gm | gmviews | 4 | 0.08 | 0.3 |
 | lna_gm | gm | 4 | 0.06 | 0.2 |
 | kulan_notch | startup | 4 | 0.01 | 0.1 |
 | kulan_notch | loop | 4 | 0.01 | 0.0 |
-| kulan_notch | gm | 4 | 0.01 | 0.0 |
-| all | | 123 | | 82.6 |
+| kulan_notch | gm | 4 | 0.00 | 0.0 |
+| all | | 123 | | 78.4 |
 
 Where the CPU went before, and the cuts, each held against the deck it replaced (design notes 52): the
 whole-LNA decks start the LO in order from design values with the tones, run 300 ns instead of 400 ns and
