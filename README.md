@@ -235,9 +235,10 @@ The model solves the whole LNA as a periodically time-varying circuit. Its equat
 `model/lna.py` builds that circuit and gives gain, rejection and S11. It gives NF from the thermal noise of
 each part through its transfer from every sideband to the load. The switches' noise is modulated by their
 conductance, and the Gm's noise is split by device from its `.noise`. NF is a `.noise` estimate, and
-reciprocal mixing is excluded. The blocker's gain drop comes from the Gm's describing-function
-transconductance at the blocker's gate swing, and the OOB IIP3 from gm3 and the swing of the two tones at
-the gates.
+reciprocal mixing is excluded. The source's noise is taken at the corner's temperature, not at 290 K, so
+the 85 C figure reads low and the -40 C figures high. The blocker's gain drop comes from the Gm's
+describing-function transconductance at the blocker's gate swing, and the OOB IIP3 from gm3 and the swing
+of the two tones at the gates.
 
 The parameters come from `model/blocks.py`. Its decks in `benches/model/` run at the corner:
 - lna_core alone: switch conductance against gate voltage, capacitance matrices, switch noise;
@@ -258,8 +259,10 @@ tests hold the equations to known answers:
 
 In the CI run of the Results section the model's in-band gain is within 0.03-0.15 dB of the transistors'
 at the four corners (row model_agreement, 1 dB), its gain at f_LO-40 MHz within 0.23-0.97 dB, NF is
-4.09-4.66 dB (row nf, 8 dB) and the OOB IIP3 27.9-30.0 dBm (stretch row, 15 dBm). With C_P taken out, the
-model's rejection falls by 6.3-8.7 dB. The whole table is in `doc/datasheet.md`.
+4.09-4.66 dB (row nf, 8 dB) and the OOB IIP3 27.9-30.0 dBm (stretch row, 15 dBm). It counts the Gm's
+third-order term alone, so the model's OOB IIP3 is an upper bound; no two-tone run is made on the
+transistors. With C_P taken out, the model's rejection falls by 6.3-8.7 dB. The whole table is in
+`doc/datasheet.md`.
 
 ## Views
 

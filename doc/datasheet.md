@@ -44,7 +44,7 @@ leakage sits.
 | supplies VDD, VDDLO | 1.71-1.89 V |
 | temperature | -40 to 85 C |
 | IBIAS, VSW | 200 uA, 0.30 V |
-| source and load | 50 ohm; input match off chip: 100 pF DC block, 4.3 pF shunt, 8.2 nH series to RFIN (the bench's low-pass pi) |
+| source and load | 50 ohm; input match off chip: 100 pF DC block, 4.3 pF shunt, 8.2 nH series, with a Q of 30 or more at 0.9 GHz (the figures here are for Q 30 and capacitors of Q 100), to RFIN (the bench's low-pass pi) |
 
 The figures below are at the bench of `benches/lna_bench.inc` and `benches/package.inc`: the match above,
 0.3 pF and 0.2 pF pads, a DC block and 50 ohm at RFOUT, 1 nH and 0.3 ohm on each supply pin, VSW 0.30 V
@@ -106,6 +106,8 @@ GHz; otherwise f_LO is 0.9 GHz. Mismatch runs use the kit's fixed seeds.
 | lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.6878..2.158 (30 samples) | extracted / none | met |
 | nf_tt | model.nf_db | <= 8 dB | 4.812 |  |  |  |  | extracted / extracted | met |
 
+- Over the stated ranges the gain at f_LO 1.0 GHz is least at fast devices, 85 C and 1.71 V, which is not
+  among these four corners.
 - rejection is the gain at f_LO + 5 MHz less the gain at f_LO - 40 MHz (two -40 dBm tones); blocker is the
   in-band gain drop under a -5 dBm tone at f_LO - 40 MHz.
 - lc_advantage: the rejection less that of the switched-C copy (package inductors shorted, every capacitor
@@ -296,9 +298,12 @@ their parameters from the same netlists.
   then SW_L (12.8-15.5 %), R_F (7.3-10.2 %) and the match's losses (3.4-3.9 %, the series inductor's Q of
   30). The low-pass match keeps the source's noise at the other sidebands out (0.03-0.04 %, against
   3.8-5.0 % on the shunt-L, series-C match).
+  The source's noise is taken at the corner's temperature, not at 290 K, so the 85 C figure reads low and
+  the -40 C figures high.
 - The OOB IIP3 (stretch row, 15 dBm) is high because the two tones at f_LO-40 and f_LO-85 MHz reach the Gm's
   gates only through the low Z_RF of the input bank. The model counts the Gm's third-order term alone, not
-  the switches' nor second-order terms fed back through R_F.
+  the switches' nor second-order terms fed back through R_F, so the model's OOB IIP3 is an upper bound; no
+  two-tone run is made on the transistors.
 - Without C_P (review finding R2-1), the model's rejection falls by 6.3-8.7 dB at every corner. The harmonic
   terms of the 4-path sum (m = 0 among them) then leave BBLk unheld at RF offsets.
 - The model's S11 reads within 1.7 dB of the transistors' (at -15 to -18 dB small impedance differences
