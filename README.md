@@ -257,11 +257,11 @@ tests hold the equations to known answers:
 - the harmonic shunt against its ideal closed form;
 - a two-tone product of a known cubic.
 
-In the CI run of the Results section the model's in-band gain is within 0.03-0.15 dB of the transistors'
-at the four corners (row model_agreement, 1 dB), its gain at f_LO-40 MHz within 0.23-0.97 dB, NF is
-4.09-4.66 dB (row nf, 8 dB) and the OOB IIP3 27.9-30.0 dBm (stretch row, 15 dBm). It counts the Gm's
+In the CI run of the Results section the model's in-band gain is within 0.003-0.073 dB of the transistors'
+at the four corners (row model_agreement, 1 dB), its gain at f_LO-40 MHz within 0.18-0.88 dB, NF is
+4.23-4.81 dB (row nf, 8 dB) and the OOB IIP3 27.8-30.4 dBm (stretch row, 15 dBm). It counts the Gm's
 third-order term alone, so the model's OOB IIP3 is an upper bound; no two-tone run is made on the
-transistors. With C_P taken out, the model's rejection falls by 6.3-8.7 dB. The whole table is in
+transistors. With C_P taken out, the model's rejection falls by 6.2-8.5 dB. The whole table is in
 `doc/datasheet.md`.
 
 ## Views

@@ -289,13 +289,13 @@ their parameters from the same netlists.
 | SW_L on-resistance | ohm | 1.444 | 2.074 | 1.376 | 0.9954 |
 | SW_R on-resistance | ohm | 4.329 | 6.219 | 4.126 | 2.984 |
 
-- In-band gain at f_LO+5 MHz agrees within 0.15 dB at every corner (row model_agreement, 1 dB). At
+- In-band gain at f_LO+5 MHz agrees within 0.08 dB at every corner (row model_agreement, 1 dB). At
   f_LO-40 MHz, where the gain is set by Z_RF of both banks and the harmonic terms, the two agree within
-  0.97 dB, so the model's rejection is within 0.93 dB of the transistors'.
+  0.88 dB, so the model's rejection is within 0.86 dB of the transistors'.
 - NF is a `.noise` estimate: every part's thermal noise is taken at its bias point, the switches' noise is
   modulated by their conductance, and reciprocal mixing (the LO's phase noise) is excluded. Of the output
-  noise the source gives 34-39 %. The Gm's drain and gate-bias noise is the largest added share (34-39 %),
-  then SW_L (12.8-15.5 %), R_F (7.3-10.2 %) and the match's losses (3.4-3.9 %, the series inductor's Q of
+  noise the source gives 33-38 %. The Gm's drain and gate-bias noise is the largest added share (37-42 %),
+  then SW_L (11.1-13.9 %), R_F (6.4-8.8 %) and the match's losses (3.1-3.5 %, the series inductor's Q of
   30). The low-pass match keeps the source's noise at the other sidebands out (0.03-0.04 %, against
   3.8-5.0 % on the shunt-L, series-C match).
   The source's noise is taken at the corner's temperature, not at 290 K, so the 85 C figure reads low and
@@ -304,8 +304,9 @@ their parameters from the same netlists.
   gates only through the low Z_RF of the input bank. The model counts the Gm's third-order term alone, not
   the switches' nor second-order terms fed back through R_F, so the model's OOB IIP3 is an upper bound; no
   two-tone run is made on the transistors.
-- Without C_P (review finding R2-1), the model's rejection falls by 6.3-8.7 dB at every corner. The harmonic
+- Without C_P (review finding R2-1), the model's rejection falls by 6.2-8.5 dB at every corner. The harmonic
   terms of the 4-path sum (m = 0 among them) then leave BBLk unheld at RF offsets.
-- The model's S11 reads within 1.7 dB of the transistors' (at -15 to -18 dB small impedance differences
-  read large), and its blocker gain drop (0.016-0.028 dB) is below the block bench's (0.057-0.12 dB). The model leaves out the Gm's output nonlinearity, the blocker's
-  swing at RFOUT and the switches' own nonlinearity.
+- The model's S11 reads within 1.3 dB of the transistors' (at -13 to -21 dB small impedance differences
+  read large), and its blocker gain drop (0.013-0.025 dB) is below the block bench's (0.047-0.096 dB).
+  The model leaves out the Gm's output nonlinearity, the blocker's swing at RFOUT and the switches' own
+  nonlinearity.
