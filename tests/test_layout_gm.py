@@ -198,6 +198,52 @@ def test_drawn_devices_and_ports(drawn):
     assert set(re.findall(r"PIN (\S+)", lef)) == labels
 
 
+def npc_shortfall(layout, top):
+    """The kit's licon.15 on a drawn cell: npc must enclose each licon on poly by 0.1 um. Returns the licons
+    on poly, the edges closer than 0.1 um to the npc's edge, and the licons on poly that npc doesn't cover.
+    (Magic, which judges the drawn leaves' DRC here, doesn't read npc from GDS; KLayout's FEOL rules do.)"""
+    import klayout.db as db
+    region = lambda ld: db.Region(top.begin_shapes_rec(layout.layer(*ld)))
+    poly_licons = region(g.LICON) & region(g.POLY).merged()
+    npc = region(g.NPC).merged()
+    short = npc.enclosing_check(poly_licons, round(0.1 / layout.dbu), False, db.Metrics.Euclidian)
+    return poly_licons.count(), short.count(), (poly_licons - npc).count()
+
+
+@pytest.mark.parametrize("margins, expect", [
+    ((0.10, 0.10, 0.10, 0.10), (1, 0, 0)),
+    ((0.09, 0.09, 0.09, 0.09), (1, 4, 0)),
+    ((0.09, 0.10, 0.10, 0.10), (1, 1, 0)),      # left only
+    ((0.10, 0.10, 0.10, 0.09), (1, 1, 0)),      # top only
+    ((0.10, 0.10, 0.10, -0.01), (1, 0, 1)),     # the npc stops 0.01 short of the licon's top
+    (None, (1, 0, 1)),                          # no npc at all
+])
+def test_npc_shortfall_known_answers(margins, expect):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("t")
+    box = lambda ld, x1, y1, x2, y2: top.shapes(layout.layer(*ld)).insert(db.DBox(x1, y1, x2, y2))
+    box(g.POLY, -1.0, -1.0, 1.0, 1.0)
+    box(g.LICON, -0.085, -0.085, 0.085, 0.085)
+    box(g.DIFF, 3.0, -1.0, 4.0, 1.0)
+    box(g.LICON, 3.415, -0.085, 3.585, 0.085)        # a licon on diffusion: not licon.15's
+    if margins:
+        left, bottom, right, top_ = margins
+        box(g.NPC, -0.085 - left, -0.085 - bottom, 0.085 + right, 0.085 + top_)
+    assert npc_shortfall(layout, top) == expect
+
+
+def test_drawn_poly_licons_inside_npc(drawn):
+    # every licon on poly (gate bars, gate pads, the resistors' heads) 0.1 um inside npc: licon.15
+    import klayout.db as db
+    out, _ = drawn
+    layout = db.Layout()
+    layout.read(str(out))
+    n, short, uncovered = npc_shortfall(layout, layout.cell("lna_gm"))
+    assert n > 1000 and short == 0 and uncovered == 0
+
+
 def test_unwritable_output_fails(tmp_path):
     with pytest.raises(Exception):
         g.main(str(tmp_path / "no" / "such" / "folder" / "lna_gm.gds"))

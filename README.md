@@ -123,10 +123,12 @@ and nf_tt is the row of the model's planted fault.
 | lo_skew_mm_ss_cold | lo_mm.skew_ps | <= 5 ps |  |  |  |  | 0.6878..2.158 (30 samples) | extracted / none | met |
 | nf_tt | model.nf_db | <= 8 dB | 4.812 |  |  |  |  | extracted / extracted | met |
 
-The drawn core (`signoff/lna_core.toml`, SIGNOFF PASS): 117.4 x 70.0 um, DRC clean in KLayout's and Magic's
-decks, LVS matched, its LEF abstract held against the layout by the lef check, core_skew 0.110 / 0.131 / 0.179 / 0.075
+The drawn core (`signoff/lna_core.toml`, SIGNOFF PASS): 117.4 x 70.0 um, DRC clean in the decks that signoff
+runs (KLayout's sky130A_mr.drc and Magic's), LVS matched, its LEF abstract held against the layout by the lef
+check, core_skew 0.110 / 0.131 / 0.179 / 0.075
 ps at tt / ss_hot / ss_cold / ff_cold (limit 5 ps). The drawn Gm (`signoff/lna_gm.toml`, SIGNOFF PASS): 159.6 x
-113.9 um, DRC clean in both decks, LVS matched, lef check passed; gm_drawn on its extraction 107.3 / 98.3 / 120.3 / 119.3 mS
+113.9 um, DRC clean in both decks, every licon on poly 0.1 um inside npc (licon.15, which neither deck checks here:
+`tests/test_layout_gm.py`), LVS matched, lef check passed; gm_drawn on its extraction 107.3 / 98.3 / 120.3 / 119.3 mS
 at tt / ss_hot / ss_cold / ff_cold (limit 90 mS). The same Gm in the LNA's configuration, its fingers merged (row
 gm_budget): 107.3 / 99.3 / 122.4 / 116.9 mS. Against the schematic Gm in the same run (108.7 / 100.5 / 123.8 / 118.6 mS, lna_gm.toml's gmviews bench):
 row gm_drawn_vs_schematic -1.30 / -2.26 / -2.82 / +0.57 % (limit +/-3 %; each 2.5 um finger an instance), and

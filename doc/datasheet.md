@@ -228,8 +228,8 @@ extra current from its 2.5 um fingers' model bin and from XMD at 9.5 um (design 
 
 The drawn switch core `lna_core` (`layout/lna_core.py`, plotted by `make layout-png`): 117.4 x 70.0 um, the
 eight switches (SW_L 600/0.15 um, SW_R 200/0.15 um, nfet_01v8_lvt) with one last buffer each. From
-`signoff run signoff/lna_core.toml` (SIGNOFF PASS, the README's run): DRC clean in KLayout's and Magic's
-decks, LVS matched, core_skew 0.110 / 0.131 / 0.179 / 0.075 ps at tt / ss_hot / ss_cold / ff_cold (limit
+`signoff run signoff/lna_core.toml` (SIGNOFF PASS, the README's run): DRC clean in KLayout's sky130A_mr.drc and
+Magic's decks, LVS matched, core_skew 0.110 / 0.131 / 0.179 / 0.075 ps at tt / ss_hot / ss_cold / ff_cold (limit
 5 ps).
 
 ![lna_gm layout](layout_lna_gm.png)

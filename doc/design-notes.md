@@ -530,8 +530,11 @@ exceed 5 mV there. This is the state that the levers of note 21 start from.
     contacts where a resistor's guard ring lay on the substrate strip (the rings drawn open on that side);
     psdm.1 between a resistor's implant and its ring's (psdm over the whole ring, groups 1.0 um apart);
     met3 wider than 3 um needing 0.4 um of space (every such gap 0.4 um); licon.9 and psdm.5a on the PMOS
-    bars' first contact row (0.235 um from p+ diffusion); 44 via2 cuts 0.205 um long where a cut array's
-    corner fell off the 5 nm grid (the array's corner snapped, not each edge). Budgets from the geometry
+    bars' first contact row (0.235 um from p+ diffusion); licon.15 on every gate bar's first contact row, the
+    npc 0.09 um past it where 0.1 is the rule (npc now 0.1 um round every licon on poly; neither Magic, which
+    reads no npc from GDS, nor KLayout's sky130A_mr.drc checks it, so `tests/test_layout_gm.py` does); 44
+    via2 cuts 0.205 um long where a cut array's corner fell off the 5 nm grid (the array's corner snapped,
+    not each edge). Budgets from the geometry
     (the kit's typical sheet and contact resistances, `tests/test_layout_gm.py` on known answers): gate
     1.89 ohm (NMOS) and 1.70 ohm (PMOS) against 2 ohm, source straps 0.071 and 0.048 ohm against 0.2 ohm;
     with the kit's high-resistance corner (res_high__cap_high, which ss_hot and ss_cold take) the NMOS gate
