@@ -30,7 +30,7 @@ LEF_METALS = {LI: "li1", MET1: "met1", MET2: "met2", MET3: "met3", MET4: "met4"}
 SD = 0.35             # source/drain strip: licon 0.17 + 0.09 to each gate
 NECK = 0.075          # diffusion to gate bar (poly spacing to diffusion)
 ROW0 = {False: 0.19, True: 0.235}   # diffusion to the bar's first licon row: n+ (licon.14), p+ (licon.9 + psdm.5a)
-                      # (at n+ the npc, 0.1 round the licons (licon.15), is then 0.09 from the gates: npc.4)
+NPC_ENC = 0.1         # npc round each licon on poly (licon.15); at n+ the bars' npc is then 0.09 from the gates (npc.4)
 ROWS = 2              # licon rows on each outer gate bar; the middle bar has 2 ROWS, ROWS for each row's fingers
 BAR_M = 0.15          # bar li and metal 1 start this far from the diffusion
 MID_M = 0.45          # the middle bar's metal 1 starts this far from either diffusion, away from the drains'
@@ -312,7 +312,7 @@ def gate_bar(d, bx0, bx1, y_edge, up, bus_x, row0, end):
         r0 = row0 + k * 0.34
         n = d.cuts(LICON, bx0 + 0.08, y(r0), bx1 - 0.08, y(r0 + 0.17))
         first = first or n
-    d.rect(NPC, bx0 - 0.1, y(row0 - 0.1), bx1 + 0.1, y(end + 0.1))    # 0.1 round each licon (licon.15)
+    d.rect(NPC, bx0 - 0.1, y(row0 - NPC_ENC), bx1 + 0.1, y(end + 0.1))
     d.rect(LI, bx0, y(BAR_M), bx1, y(end))
     m1 = d.rect(MET1, bx0, y(BAR_M), bx1, y(end))
     d.cuts(MCON, bx0 + 0.06, y(BAR_M + 0.03), bx1 - 0.06, y(end - 0.03))
@@ -332,7 +332,7 @@ def mid_bar(d, bx0, bx1, y_lo, y_hi, bus_x, row0):
         r0 = y_lo + row0 + k * 0.34
         n = d.cuts(LICON, bx0 + 0.08, r0, bx1 - 0.08, r0 + 0.17)
         first = first or n
-    d.rect(NPC, bx0 - 0.1, y_lo + row0 - 0.1, bx1 + 0.1, y_hi - row0 + 0.1)    # 0.1 round each licon (licon.15)
+    d.rect(NPC, bx0 - 0.1, y_lo + row0 - NPC_ENC, bx1 + 0.1, y_hi - row0 + NPC_ENC)
     d.rect(LI, bx0, y_lo + BAR_M, bx1, y_hi - BAR_M)
     m1 = d.rect(MET1, bx0, y_lo + MID_M, bx1, y_hi - MID_M)
     d.cuts(MCON, bx0 + 0.06, y_lo + MID_M + 0.03, bx1 - 0.06, y_hi - MID_M - 0.03)
@@ -413,7 +413,7 @@ def mos(d, x0, y0, nf, wf, l, pmos, links, source_to):
         yc = (ya[0] + ya[1]) / 2
         d.rect(POLY, xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
         d.rect(LICON, xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
-        d.rect(NPC, xc - 0.185, yc - 0.185, xc + 0.185, yc + 0.185)
+        d.rect(NPC, xc - 0.085 - NPC_ENC, yc - 0.085 - NPC_ENC, xc + 0.085 + NPC_ENC, yc + 0.085 + NPC_ENC)
         xa, xb = sorted((ring_side, xc + (0.165 if xd < x0 else -0.165)))
         d.rect(LI, xa, yc - 0.165, xb, yc + 0.165)
     # BODY TAP RING (VBN in the p-well, VBP in the n-well)

@@ -201,7 +201,8 @@ def test_drawn_devices_and_ports(drawn):
 def npc_shortfall(layout, top):
     """The kit's licon.15 on a drawn cell: npc must enclose each licon on poly by 0.1 um. Returns the licons
     on poly, the edges closer than 0.1 um to the npc's edge, and the licons on poly that npc doesn't cover.
-    (Magic, which judges the drawn leaves' DRC here, doesn't read npc from GDS; KLayout's FEOL rules do.)"""
+    Neither deck that signoff runs checks it here: Magic reads no npc from GDS, and KLayout's sky130A_mr.drc
+    checks npc round poly licons only inside areaid.ce; the kit's sky130A.lydrc does, with its FEOL rules on."""
     import klayout.db as db
     region = lambda ld: db.Region(top.begin_shapes_rec(layout.layer(*ld)))
     poly_licons = region(g.LICON) & region(g.POLY).merged()
@@ -235,7 +236,7 @@ def test_npc_shortfall_known_answers(margins, expect):
 
 
 def test_drawn_poly_licons_inside_npc(drawn):
-    # every licon on poly (gate bars, gate pads, the resistors' heads) 0.1 um inside npc: licon.15
+    # every licon on poly (gate bars, the dummy fingers' pads, the resistors' heads) 0.1 um inside npc: licon.15
     import klayout.db as db
     out, _ = drawn
     layout = db.Layout()

@@ -67,8 +67,11 @@ kit's models read wrong (design notes 62).
 ## Results
 
 Every figure below comes from one run of `.ci/run` with an empty HOME on a clean clone of commit 81e9747,
-which holds this commit's cells, layouts, benches, model and configurations (the commit after it changes
-only the documents). It ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`,
+which holds this commit's cells, benches, model and configurations, and its layouts but for the drawn Gm's
+npc (the later commits change only that npc, a test and the documents). Magic reads no npc from GDS, so no
+extraction depends on it: the CI run of 4648880, with the npc as drawn now, gave the results table below
+and the datasheet's model table line for line (`doc/results_table.py` and `doc/model_table.py` on its
+build). The run of 81e9747 ran `make test`: the unit tests, and `signoff run` on `signoff/kulan_notch.toml`,
 `signoff/lna_core.toml` and `signoff/lna_gm.toml` side by side. It ended **SIGNOFF PASS** for lna_core and
 lna_gm and **SIGNOFF OPEN** for kulan_notch: every row of the specification is met at every corner but one,
 lo_emission_flo_mismatch (the LO's power at f_LO into the source over the 8 mismatch samples at tt,
@@ -127,12 +130,13 @@ The drawn core (`signoff/lna_core.toml`, SIGNOFF PASS): 117.4 x 70.0 um, DRC cle
 runs (KLayout's sky130A_mr.drc and Magic's), LVS matched, its LEF abstract held against the layout by the lef
 check, core_skew 0.110 / 0.131 / 0.179 / 0.075
 ps at tt / ss_hot / ss_cold / ff_cold (limit 5 ps). The drawn Gm (`signoff/lna_gm.toml`, SIGNOFF PASS): 159.6 x
-113.9 um, DRC clean in both decks, every licon on poly 0.1 um inside npc (licon.15, which neither deck checks here:
-`tests/test_layout_gm.py`), LVS matched, lef check passed; gm_drawn on its extraction 107.3 / 98.3 / 120.3 / 119.3 mS
+113.9 um, DRC clean in both decks, LVS matched, lef check passed; gm_drawn on its extraction 107.3 / 98.3 / 120.3 / 119.3 mS
 at tt / ss_hot / ss_cold / ff_cold (limit 90 mS). The same Gm in the LNA's configuration, its fingers merged (row
 gm_budget): 107.3 / 99.3 / 122.4 / 116.9 mS. Against the schematic Gm in the same run (108.7 / 100.5 / 123.8 / 118.6 mS, lna_gm.toml's gmviews bench):
 row gm_drawn_vs_schematic -1.30 / -2.26 / -2.82 / +0.57 % (limit +/-3 %; each 2.5 um finger an instance), and
--1.3 / -1.2 / -1.2 / -1.4 % with the fingers merged as the LNA simulates them (design notes 63). Every planted fault is
+-1.3 / -1.2 / -1.2 / -1.4 % with the fingers merged as the LNA simulates them (design notes 63). Neither deck
+checks licon.15 here (npc 0.1 um round every licon on poly); `tests/test_layout_gm.py` holds it on the Gm as
+drawn now. Every planted fault is
 caught: core_buffer_wrong_lo and layout_gate_strap by LVS (lna_core.toml), layout_rf_half (R_F drawn at half its
 length) by LVS (lna_gm.toml), logic_retime_wrong_phase by lo_skew_sys, and gm_rf_tenth (R_F sized 40 um wide
 in the Gm's schematic and layout alike, a tenth of its value) by the model's NF row nf_tt (kulan_notch.toml).
